@@ -1,0 +1,27 @@
+* powerup.sp: start-up from a 1 us supply ramp
+.include ../cells/wakefd.sp
+
+* supply, reference, common-mode pin and inputs ramp together
+vsup  vdd   0     pwl(0 0 1u {vdd})
+iref  vdd   iref  pwl(0 0 1u 20u)
+rref  vdd   iref  10meg
+vcms  vcms  0     pwl(0 0 1u 1.65)
+rcm   vcms  vcm   1k
+vsp   sp    0     pwl(0 0 1u 1.2)
+vsn   sn    0     pwl(0 0 1u 1.2)
+rsp   sp    inp   100
+rsn   sn    inn   100
+
+xdut  vdd 0 iref vcm inp inn outp outn wakefd
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 5u uic
+wrdata powerup.txt v(outp) v(outn)
+.endc
+.end
