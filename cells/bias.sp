@@ -20,30 +20,30 @@ xrc4  dc4   vss   vss   rppd  w=5u   l=76.8u
 * vbp reference, PMOS source unit with its cascode
 xpr   pr    vbp   dpr   vdd   sg13_hv_pmos  w=30u  l=1u   ng=2   ; one unit of the core source
 xrpr  vdd   dpr   vss   rppd  w=2u   l=23u                        ; 3 kohm, 0.15 V
-xprc  vbp   vbpc  pr    vdd   sg13_hv_pmos  w=14u  l=0.5u ng=2   ; core cascode density, 3.5 uA/um
+xprc  vbp   vbpc  pr    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2   ; core cascode density, 1.75 uA/um
 
 * vbpc diode
 xpcd  vbpc  vbpc  dpcd  vdd   sg13_hv_pmos  w=5u   l=1u   ng=1   ; 1/6 unit, source Vds about Vdsat + 0.15 V
 xrpcd vdd   dpcd  vss   rppd  w=2u   l=23u
 
 * vbi reference, undegenerated unit of the input tail
-xpi   vbi   vbi   vdd   vdd   sg13_hv_pmos  w=40u  l=2u   ng=2
+xpi   vbi   vbi   vdd   vdd   sg13_hv_pmos  w=80u  l=2u   ng=4   ; a sixth of the tail at the same L, Vsg near 1 V
 
 * PMOS copies for the NMOS lines and the replica
 xp1   p1    vbp   dp1   vdd   sg13_hv_pmos  w=30u  l=1u   ng=2
 xrp1  vdd   dp1   vss   rppd  w=2u   l=23u
-xp1c  vbn   vbpc  p1    vdd   sg13_hv_pmos  w=14u  l=0.5u ng=2
+xp1c  vbn   vbpc  p1    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
 xp2   p2    vbp   dp2   vdd   sg13_hv_pmos  w=30u  l=1u   ng=2
 xrp2  vdd   dp2   vss   rppd  w=2u   l=23u
-xp2c  vbnc  vbpc  p2    vdd   sg13_hv_pmos  w=14u  l=0.5u ng=2
+xp2c  vbnc  vbpc  p2    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
 xp3   p3    vbp   dp3   vdd   sg13_hv_pmos  w=30u  l=1u   ng=2
 xrp3  vdd   dp3   vss   rppd  w=2u   l=23u
-xp3c  ra    vbpc  p3    vdd   sg13_hv_pmos  w=14u  l=0.5u ng=2
+xp3c  ra    vbpc  p3    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
 
 * vbn reference, NMOS sink unit with its cascode
 xnr   nr    vbn   dnr   vss   sg13_hv_nmos  w=12u  l=1u   ng=2   ; one unit of the core sink
 xrnr  dnr   vss   vss   rppd  w=2u   l=30.7u                      ; 4 kohm, 0.2 V
-xnrc  vbn   vbnc  nr    vss   sg13_hv_nmos  w=7u   l=0.5u ng=1   ; core cascode density, 7 uA/um
+xnrc  vbn   vbnc  nr    vss   sg13_hv_nmos  w=14u  l=1u   ng=2   ; core cascode density, 3.5 uA/um
 
 * vbnc diode
 xncd  vbnc  vbnc  dncd  vss   sg13_hv_nmos  w=2u   l=1u   ng=1   ; 1/6 unit, sink Vds about Vdsat + 0.15 V

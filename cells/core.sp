@@ -4,11 +4,11 @@
 .subckt core vdd vss sump sumn outp outn tp tn vbi vbp vbpc vbnc vbn
 
 * input tail, undegenerated for headroom
-xmt   cs    vbi   vdd   vdd   sg13_hv_pmos  w=240u l=2u   ng=12  ; 6 units of the vbi reference, 0.3 mA, L=2u for ro
+xmt   cs    vbi   vdd   vdd   sg13_hv_pmos  w=480u l=2u   ng=24  ; 6 units of the vbi reference, 0.3 mA, L=2u for ro
 
 * input pair, body tied to source
-xm1   fn    sump  cs    cs    sg13_hv_pmos  w=120u l=0.5u ng=12  ; near weak inversion, gm about 2 mS at 0.15 mA
-xm2   fp    sumn  cs    cs    sg13_hv_pmos  w=120u l=0.5u ng=12
+xm1   fn    sump  cs    cs    sg13_hv_pmos  w=360u l=0.5u ng=36  ; near weak inversion, gm about 2 mS at 0.15 mA, Cgs about 0.3 pF
+xm2   fp    sumn  cs    cs    sg13_hv_pmos  w=360u l=0.5u ng=36
 
 * upper PMOS sources, 26 units of 50 uA
 xmp1  tp    vbp   dp1   vdd   sg13_hv_pmos  w=780u l=1u   ng=52  ; It = 1.3 mA, Vov about 0.28 V
@@ -17,12 +17,12 @@ xrp1  vdd   dp1   vss   rppd  w=52u  l=23u                        ; 115 ohm, 0.1
 xrp2  vdd   dp2   vss   rppd  w=52u  l=23u
 
 * PMOS cascodes
-xmpc1 outp  vbpc  tp    vdd   sg13_hv_pmos  w=200u l=0.5u ng=20  ; 0.7 mA at balance, 0.1 mA floor at full steering
-xmpc2 outn  vbpc  tn    vdd   sg13_hv_pmos  w=200u l=0.5u ng=20
+xmpc1 outp  vbpc  tp    vdd   sg13_hv_pmos  w=400u l=1u   ng=40  ; 0.7 mA at balance, 0.1 mA floor at full steering, L=1u for gain
+xmpc2 outn  vbpc  tn    vdd   sg13_hv_pmos  w=400u l=1u   ng=40
 
 * NMOS cascodes
-xmnc1 outp  vbnc  fp    vss   sg13_hv_nmos  w=100u l=0.5u ng=10  ; 0.7 mA, 7 uA/um as in the bias replica
-xmnc2 outn  vbnc  fn    vss   sg13_hv_nmos  w=100u l=0.5u ng=10
+xmnc1 outp  vbnc  fp    vss   sg13_hv_nmos  w=200u l=1u   ng=20  ; 0.7 mA, 3.5 uA/um as in the bias reference
+xmnc2 outn  vbnc  fn    vss   sg13_hv_nmos  w=200u l=1u   ng=20
 
 * NMOS sinks, 17 units of 50 uA
 xmn1  fp    vbn   dn1   vss   sg13_hv_nmos  w=204u l=1u   ng=34  ; Isink = 0.85 mA
