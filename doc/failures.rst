@@ -69,14 +69,28 @@ The attempts, each on the settle bench at tt unless stated (scratch):
      - 44.2
      - 54.7
 
+   * - 7
+     - attempt 4 with cascodes at L = 0.7 um, the input tail 480 um wide and a
+       twin follower on ``vbt`` that keeps the tail kicks off the replica
+     - 27.8
+     - 60.4
+
 Larger bypass capacitors made the kicks smaller and the recovery slower.
 Attempt 6 showed that the ``vbp`` kick, passed on to ``vbn`` through the bias
 copies, had been cancelling part of the error, so removing one kick alone made
 the result worse. With ideal unity buffers of 1 kOhm output resistance on all
-six lines (a diagnostic, not a design) the same core settled in 17.6 ns and
-18.7 ns at tt, and in 20.6 ns and 19.9 ns at ss_hot; with 2 kOhm, 20.6 ns and
-24.2 ns at tt. The fix is a low-impedance drive for ``vbn``, ``vbp``, ``vbt``
-and ``vbpc`` (plan change B in the design review).
+six lines (a diagnostic, not a design) the sizing of attempt 7 settled in
+17.6 ns and 18.7 ns at tt and in 20.6 ns and 19.9 ns at ss_hot; with 2 kOhm,
+20.6 ns and 24.2 ns at tt. The same diagnostic on the long devices of section 2
+(with the sensor tails at L = 0.5 um and the twin ``vbt`` follower of
+attempt 7) gave 16.2 ns and 21.3 ns at tt and 19.1 ns and 23.0 ns at ss_hot.
+
+The low-impedance drive for ``vbn``, ``vbp``, ``vbt`` and ``vbpc`` of plan
+change B failed its review (wakefd design review, section 4), because plain
+followers restore a kick only in one direction. The rows stay open with the
+best figures of the present cells: 43.1 ns and 123.9 ns at tt, 79.9 ns from
+ground at ss_cold and 155.1 ns from VDD at ss_hot (``signoff run``,
+schematic).
 
 2. Open-loop gain under 60 dB
 =============================
@@ -86,12 +100,17 @@ schematic), and the closed-loop gain 1.9598 at ss_hot missed the function row
 by 0.0002.
 
 Cause. The sinks and cascodes ran close to their saturation voltage (sink Vds
-0.26 V against 0.26 V), and L = 0.5 um cascodes give gm ro near 40.
+0.26 V against 0.26 V), and L = 0.5 um cascodes give gm ro near 40. The short
+devices of attempts 1 and 4 above lowered the gain further, to 52.9 dB at tt.
 
-Fix. Cascode gate references at a sixth of a unit, for about 0.15 V of margin;
-input pair 360 um wide for gm near 2 mS; sinks, upper sources and cascodes at
-L = 1 um once the lines are driven low-impedance. A scratch run of that sizing
-read 64.3 dB at tt and 62.9 dB at ss_hot.
+Fix. Cascode gate references at a sixth of a unit, for about 0.15 V of margin,
+an input pair 360 um wide for gm near 2 mS, and sinks, upper sources and
+cascodes at L = 1 um. ``openloop`` now reads 64.3 dB at tt and 62.9 dB at
+ss_hot, and the closed-loop gain 1.978 at ss_hot (``signoff run``,
+schematic). These long devices carry four times the gate charge of attempt 4,
+which is why the settling figures of section 1 are worse than that attempt's.
+The gain row was chosen over the settling figure because both settling rows
+miss in every sizing tried, while the gain row is met.
 
 3. Common-mode error over the mismatch seeds
 ============================================
@@ -99,6 +118,12 @@ read 64.3 dB at tt and 62.9 dB at ss_hot.
 ``cmerr`` met 7.3 mV at tt without mismatch but read 27.9 mV worst over the
 30 seeds (4 seeds over 20 mV, ``signoff run``, schematic).
 
-Cause. The bias reference units are single 50 uA copies of 7.5 to 30 um2, so
+Cause. The bias reference units are single 50 uA copies of 12 to 30 um2, so
 the ratio between the PMOS and NMOS current families has a sigma near 1%, and
-the output common mode moves about 1.2 V times that ratio error.
+the output common mode moves about 1.2 V times that ratio error. The ``vbt``
+replica adds to it, because the output common mode moves 6 mV for each
+millivolt on ``vbt``. With the sensor tails and the replica tail at
+L = 0.5 um the worst seed read 45.2 mV (10 seeds over 20 mV); back at
+L = 1 um it reads 27.6 mV (3 seeds over 20 mV, ``signoff run``, tt,
+schematic). The row stays open until the reference devices are sized for a
+ratio sigma under 0.15%.
