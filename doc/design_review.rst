@@ -41,7 +41,7 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
        outputs on the load side of the probes
      - ``pm_cm`` at every corner; ``loop`` measures the crossover and fails
        when the loop gain never crosses 0 dB
-     - met on the schematic, 84.9 deg worst (ff_cold), crossover 55.2 MHz at
+     - met on the schematic, 84.0 deg worst (ff_cold), crossover 55.3 MHz at
        tt; not yet extracted
    * - 3
      - ``settle`` at ss_hot: the budget left out 0.7 pF of load
@@ -57,29 +57,29 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
        insufficient in simulation, the drive of plan change B failed review
      - ``settle`` prints the peak disturbance of ``vbn``, ``vbp`` and
        ``vbt``
-     - open: 140 mV on ``vbn`` and 95 mV on ``vbp`` at tt, settling 43.1 ns
-       and 123.9 ns at tt
+     - open: 124 mV on ``vbn`` and 93 mV on ``vbp`` at tt, settling 56.1 ns
+       and 115.5 ns at tt
    * - 5
      - ``cm_error_mismatch``: the PMOS to NMOS family ratio of small
        reference devices moves both outputs
      - serious
      - degenerated ratio devices of hundreds of um2; the first circuit still
-       uses units of 12 to 30 um2
+       uses 100 uA references of 24 to 60 um2
      - ``cm_error_mismatch`` over 30 seeds
-     - open: 27.6 mV worst, 3 of 30 seeds over 20 mV
+     - open: 23.9 mV worst, 1 of 30 seeds over 20 mV
    * - 6
      - ``cmerr``: sensor tails at a different Vds from a wide-swing
        reference
      - moderate
      - ``vbt`` from a replica sensor gated by ``vcm``
      - ``cm_error`` at every corner
-     - met on the schematic, 9.3 mV worst (ss_hot)
+     - met on the schematic, 10.0 mV worst (ss_hot)
    * - 7
      - release from VDD starves the PMOS cascode
      - moderate
      - It = 2 Ip + 0.1 mA
      - ``settle`` prints the lowest PMOS cascode current
-     - 27.8 uA at tt and 3.5 uA at ss_cold after the release from VDD; the
+     - 34.1 uA at tt and 14.6 uA at ss_cold after the release from VDD; the
        cascode stays on
    * - 8
      - ``openloop`` with mismatch: pair mismatch in the split sensors gives a
@@ -126,7 +126,7 @@ blocks it names.
      - serious
      - project row ``cm_settle_vdd_ss_3v6`` (ss_hot with vdd = 3.6), which
        must hold extracted
-     - ``settle`` at ss_hot, 3.6 V: 156.9 ns on the schematic, still open and
+     - ``settle`` at ss_hot, 3.6 V: 147.7 ns on the schematic, still open and
        listed
    * - 12
      - the input tail shared ``vbp`` with the degenerated sources, so its
@@ -134,7 +134,7 @@ blocks it names.
      - serious
      - separate port ``vbi`` from an undegenerated PMOS reference that is a
        sixth of the tail at the same L (plan change A)
-     - ``cm_error`` at every corner: met, 9.3 mV worst
+     - ``cm_error`` at every corner: met, 10.0 mV worst
 
 3. Plan change A: the ``vbi`` line
 ==================================
@@ -164,7 +164,7 @@ corners with single-device simulations.
        in the ``cmerr`` sweep
      - minor
      - reference W/L = 40 (80 um by 2 um), tail six such units
-     - ``cm_error`` at ss_cold: met, 6.6 mV
+     - ``cm_error`` at ss_cold: met, 7.4 mV
    * - A3
      - the drawn ``ota`` must bring ``vbi`` out; with it floating every
        extracted row fails

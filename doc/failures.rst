@@ -88,9 +88,8 @@ attempt 7) gave 16.2 ns and 21.3 ns at tt and 19.1 ns and 23.0 ns at ss_hot.
 The low-impedance drive for ``vbn``, ``vbp``, ``vbt`` and ``vbpc`` of plan
 change B failed its review (wakefd design review, section 4), because plain
 followers restore a kick only in one direction. The rows stay open with the
-best figures of the present cells: 43.1 ns and 123.9 ns at tt, 79.9 ns from
-ground at ss_cold and 155.1 ns from VDD at ss_hot (``signoff run``,
-schematic).
+figures of the present cells: 56.1 ns and 115.5 ns at tt, 70.0 ns from
+ground and 142.7 ns from VDD at ss_hot (``signoff run``, schematic).
 
 2. Open-loop gain under 60 dB
 =============================
@@ -124,6 +123,12 @@ the output common mode moves about 1.2 V times that ratio error. The ``vbt``
 replica adds to it, because the output common mode moves 6 mV for each
 millivolt on ``vbt``. With the sensor tails and the replica tail at
 L = 0.5 um the worst seed read 45.2 mV (10 seeds over 20 mV); back at
-L = 1 um it reads 27.6 mV (3 seeds over 20 mV, ``signoff run``, tt,
-schematic). The row stays open until the reference devices are sized for a
-ratio sigma under 0.15%.
+L = 1 um it reads 27.6 mV (3 seeds over 20 mV). With the ``vbp`` and ``vbn``
+references, the PMOS copy that feeds the ``vbn`` reference and the replica at
+100 uA, so twice the area at the same current density, it reads 23.9 mV
+(1 seed over 20 mV, ``signoff run``, tt, schematic) for 0.15 mA more supply
+current (4.72 mA at tt). The estimate of the remaining sigma is about 8 mV,
+mostly from the PMOS reference and its copy (4 to 5 mV each) and the ``vbt``
+replica (4 mV). The row stays open until the reference devices are sized for
+a ratio sigma under 0.15%, which the present supply budget does not allow at
+the core's current density.
