@@ -46,28 +46,28 @@ The table gives every row of the specification from `signoff run
 signoff/wakefd.toml` on the schematic (with junction areas and estimated wire
 loads) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold
 (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). No block is drawn yet, so no
-figure is extracted. The tt column and the worst value come from the same
-run.
+figure is extracted. The run column names the command that made each figure,
+and the tt column and the worst value come from the same run.
 
-| row | limit | tt | worst | at | netlist | status |
-|-----|-------|----|-------|----|---------|--------|
-| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | schematic | met |
-| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.978 | ss_hot | schematic | met |
-| dc_gain (openloop.adm_db) | at least 60 dB | 64.3 | 62.9 | ss_hot | schematic | met |
-| pm_dm (loop.pm_dm_deg) | at least 60 deg | 87.9 | 87.5 | ff_cold | schematic | met |
-| pm_cm (loop.pm_cm_deg) | at least 45 deg | 84.6 | 84.0 | ff_cold | schematic | met |
-| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 56.1 | 70.0 | ss_hot | schematic | missed, pending |
-| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 115.5 | 142.7 | ss_hot | schematic | missed, pending |
-| cm_error (cmerr.err_mv) | at most 20 mV | 7.9 | 10.0 | ss_hot | schematic | met |
-| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | | 23.9 | tt, seed 19 | schematic | missed, pending |
-| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.1 | 20.9 | ss_hot | schematic | met |
-| supply_current (supply.idd_ma) | at most 5 mA | 4.72 | 4.72 | tt | schematic | met |
-| powerup (powerup.t_up_us) | at most 2 us | 1.03 | 1.04 | ss_hot | schematic | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | not built, pending |
-| thd (thd.thd_dbc), stretch | at most -60 dBc | -90.8 | -68.9 | ss_hot | schematic | met |
-| cm_settle_gnd_fast, stretch | at most 15 ns | 56.1 | 56.1 | tt | schematic | missed |
-| cm_settle_vdd_fast, stretch | at most 15 ns | 115.5 | 115.5 | tt | schematic | missed |
-| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 147.7 | ss_hot, 3.6 V | schematic | missed, pending |
+| row | limit | tt | worst | at | netlist | run | status |
+|-----|-------|----|-------|----|---------|-----|--------|
+| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | schematic | signoff run | met |
+| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.978 | ss_hot | schematic | signoff run | met |
+| dc_gain (openloop.adm_db) | at least 60 dB | 64.3 | 62.9 | ss_hot | schematic | signoff run | met |
+| pm_dm (loop.pm_dm_deg) | at least 60 deg | 87.9 | 87.5 | ff_cold | schematic | signoff run | met |
+| pm_cm (loop.pm_cm_deg) | at least 45 deg | 84.6 | 84.0 | ff_cold | schematic | signoff run | met |
+| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 56.1 | 70.0 | ss_hot | schematic | signoff run | missed, pending |
+| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 115.5 | 142.7 | ss_hot | schematic | signoff run | missed, pending |
+| cm_error (cmerr.err_mv) | at most 20 mV | 7.9 | 10.0 | ss_hot | schematic | signoff run | met |
+| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | | 23.9 | tt, seed 19 | schematic | signoff run | missed, pending |
+| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.1 | 20.9 | ss_hot | schematic | signoff run | met |
+| supply_current (supply.idd_ma) | at most 5 mA | 4.72 | 4.72 | tt | schematic | signoff run | met |
+| powerup (powerup.t_up_us) | at most 2 us | 1.03 | 1.04 | ss_hot | schematic | signoff run | met |
+| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | signoff run | not built, pending |
+| thd (thd.thd_dbc), stretch | at most -60 dBc | -90.8 | -68.9 | ss_hot | schematic | signoff run | met |
+| cm_settle_gnd_fast, stretch | at most 15 ns | 56.1 | 56.1 | tt | schematic | signoff run | missed |
+| cm_settle_vdd_fast, stretch | at most 15 ns | 115.5 | 115.5 | tt | schematic | signoff run | missed |
+| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 147.7 | ss_hot, 3.6 V | schematic | signoff run | missed, pending |
 
 The common-mode loop crosses 0 dB at 55.3 MHz and the differential loop at
 25.5 MHz (``loop``, tt, schematic). The settling rows miss because the bias
