@@ -63,7 +63,7 @@ and the tt column and the worst value come from the same run.
 | bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.1 | 20.9 | ss_hot | schematic | signoff run | met |
 | supply_current (supply.idd_ma) | at most 5 mA | 4.72 | 4.72 | tt | schematic | signoff run | met |
 | powerup (powerup.t_up_us) | at most 2 us | 1.03 | 1.04 | ss_hot | schematic | signoff run | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | signoff run | not built, pending |
+| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | none | not built, pending |
 | thd (thd.thd_dbc), stretch | at most -60 dBc | -90.8 | -68.9 | ss_hot | schematic | signoff run | met |
 | cm_settle_gnd_fast, stretch | at most 15 ns | 56.1 | 56.1 | tt | schematic | signoff run | missed |
 | cm_settle_vdd_fast, stretch | at most 15 ns | 115.5 | 115.5 | tt | schematic | signoff run | missed |
