@@ -59,7 +59,7 @@ and the tt column and the worst value come from the same run.
 | cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 56.1 | 70.0 | ss_hot | schematic | signoff run | missed, pending |
 | cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 115.5 | 142.7 | ss_hot | schematic | signoff run | missed, pending |
 | cm_error (cmerr.err_mv) | at most 20 mV | 7.9 | 10.0 | ss_hot | schematic | signoff run | met |
-| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | | 23.9 | tt, seed 19 | schematic | signoff run | missed, pending |
+| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 23.9 | 23.9 | tt, seed 19 | schematic | signoff run | missed, pending |
 | bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.1 | 20.9 | ss_hot | schematic | signoff run | met |
 | supply_current (supply.idd_ma) | at most 5 mA | 4.72 | 4.72 | tt | schematic | signoff run | met |
 | powerup (powerup.t_up_us) | at most 2 us | 1.03 | 1.04 | ss_hot | schematic | signoff run | met |
