@@ -32,7 +32,7 @@ def main():
     selected = waveform.last_periods(time, args.f0, args.cycles)
     if selected.sum() < 20:
         waveform.fail(f"{selected.sum()} samples in the last {args.cycles} periods, "
-                  f"needs at least 20")
+                      f"needs at least 20")
     angle = 2 * np.pi * args.f0 * (time[selected] - time[-1])
 
     # fit a + b sin + c cos, then b sin + c cos = A sin(angle + phase)

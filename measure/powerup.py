@@ -34,7 +34,7 @@ def main():
     # ngspice's first written sample after uic lies just past zero
     if not 0.0 <= args.start < time[-1]:
         waveform.fail(f"--start {args.start:g} s lies outside the run "
-                  f"{time[0]:g}..{time[-1]:g} s")
+                      f"{time[0]:g}..{time[-1]:g} s")
 
     # final values over the last 5% of the run
     tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
@@ -44,7 +44,7 @@ def main():
     offset = differential[tail].mean()
     if np.ptp(cm[tail]) > args.band or np.ptp(differential[tail]) > args.band:
         waveform.fail(f"did not settle, cm moves {np.ptp(cm[tail]) * 1e3:.3g} mV and vod "
-                  f"{np.ptp(differential[tail]) * 1e3:.3g} mV peak-to-peak at the end")
+                      f"{np.ptp(differential[tail]) * 1e3:.3g} mV peak-to-peak at the end")
     if abs(offset) > args.band:
         waveform.fail(f"did not settle, vod ends at {offset * 1e3:.3g} mV")
 

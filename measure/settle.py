@@ -56,8 +56,8 @@ def main():
         waveform.fail("--band must be positive")
     if not time[0] <= args.gnd_release < args.vdd_hold < args.vdd_release < time[-1]:
         waveform.fail(f"need start <= T1 < T2 < T3 < end, got T1={args.gnd_release:g} "
-                  f"T2={args.vdd_hold:g} T3={args.vdd_release:g} "
-                  f"over {time[0]:g}..{time[-1]:g} s")
+                      f"T2={args.vdd_hold:g} T3={args.vdd_release:g} "
+                      f"over {time[0]:g}..{time[-1]:g} s")
     windows = {rail: window(time, release[rail], stop[rail], rail) for rail in release}
 
     # common-mode settling
@@ -67,7 +67,7 @@ def main():
         swing = np.ptp(cm[tail])
         if swing > args.band:
             waveform.fail(f"{rail} window not settled, cm moves {swing * 1e3:.3g} mV "
-                      f"peak-to-peak in its last 10%")
+                          f"peak-to-peak in its last 10%")
         crossing = waveform.last_outside(time[inside], cm[inside] - final, args.band)
         settling = 0.0 if crossing is None else crossing - release[rail]
         figures.append((f"t_{rail}_ns", settling * 1e9))

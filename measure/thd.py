@@ -46,7 +46,7 @@ def main():
     count = time.size
     if count < 2 or np.abs(step - step.mean()).max() > 1e-3 * step.mean():
         waveform.fail("time step is not uniform to 1e-3 over the analysed periods "
-                  "(linearize the output in the deck)")
+                      "(linearize the output in the deck)")
     if count < 64 * args.cycles:
         waveform.fail(f"{count / args.cycles:.3g} samples per period, needs at least 64")
     if abs(count * step.mean() * args.f0 - args.cycles) > 0.01 * args.f0 * step.mean():
