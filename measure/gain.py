@@ -46,7 +46,7 @@ def main():
     shift = (phase[1] - phase[0] + np.pi) % (2 * np.pi) - np.pi
     sign = 1.0 if np.cos(shift) >= 0 else -1.0
     waveform.report([("gain", sign * amplitude[1] / amplitude[0]),
-                 ("phase_deg", np.degrees(shift))])
+                     ("phase_deg", np.degrees(shift))])
 
 
 if __name__ == "__main__":
