@@ -15,13 +15,13 @@ rsn   sn    inn   100
 xdut  vdd 0 iref vcm inp inn outp outn wakefd
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vcm)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 5u uic
-wrdata powerup.txt v(outp) v(outn)
+wrdata powerup.txt v(outp) v(outn) v(vcm)
 .endc
 .end

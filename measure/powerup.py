@@ -18,19 +18,29 @@ def main():
     parser.add_argument(
         "file",
         help="wrdata file, relative to $SIGNOFF_DIR when set; columns by "
-        "position: time outp outn")
+        "header name: time, v(outp), v(outn), v(vcm)")
     parser.add_argument("--start", type=float, default=0.0, metavar="T0",
                         help="start of the supply ramp (s), default 0")
     parser.add_argument("--band", type=float, default=0.01,
                         help="settling band (V), default 0.01")
+    parser.add_argument("--cm-error", type=float, default=0.02,
+                        help="largest distance of the final output common mode "
+                        "from the final v(vcm) (V), default 0.02")
     args = parser.parse_args()
     if not args.band > 0:
         waveform.fail("--band must be positive")
+    if not args.cm_error > 0:
+        waveform.fail("--cm-error must be positive")
 
-    names, data = waveform.read(args.file, 3)
-    time = data[:, 0]
-    cm = 0.5 * (data[:, 1] + data[:, 2])
-    differential = data[:, 1] - data[:, 2]
+    names, data = waveform.read(args.file, 4)
+    columns = waveform.locate(args.file, names, ["time", "v(outp)", "v(outn)", "v(vcm)"])
+    time = data[:, columns["time"]]
+    outp = data[:, columns["v(outp)"]]
+    outn = data[:, columns["v(outn)"]]
+    vcm = data[:, columns["v(vcm)"]]
+    cm = 0.5 * (outp + outn)
+    differential = outp - outn
+
     # ngspice's first written sample after uic lies just past zero
     if not 0.0 <= args.start < time[-1]:
         waveform.fail(f"--start {args.start:g} s lies outside the run "
@@ -47,6 +57,11 @@ def main():
                       f"{np.ptp(differential[tail]) * 1e3:.3g} mV peak-to-peak at the end")
     if abs(offset) > args.band:
         waveform.fail(f"did not settle, vod ends at {offset * 1e3:.3g} mV")
+    target = vcm[tail].mean()
+    if abs(final - target) > args.cm_error:
+        waveform.fail(f"output common mode ends at {final:.4g} V, "
+                      f"{(final - target) * 1e3:.4g} mV from vcm ({target:.4g} V), "
+                      f"more than --cm-error {args.cm_error * 1e3:.3g} mV")
 
     # last exit of either signal
     crossings = [waveform.last_outside(time, cm - final, args.band),

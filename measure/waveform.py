@@ -83,6 +83,20 @@ def read(path, need):
     return names, data
 
 
+# column numbers by header name, case as ngspice may change it
+def locate(path, names, wanted):
+    lowered = [name.lower() for name in names]
+    found = {}
+    for name in wanted:
+        count = lowered.count(name.lower())
+        if count == 0:
+            fail(f"{resolve(path)}: no column '{name}' in the header")
+        if count > 1:
+            fail(f"{resolve(path)}: column '{name}' appears {count} times in the header")
+        found[name] = lowered.index(name.lower())
+    return found
+
+
 def last_periods(time, f0, cycles):
     if not f0 > 0 or cycles < 1:
         fail("--f0 must be positive and --cycles at least 1")

@@ -60,7 +60,7 @@ BAD_CASES = {
     "empty.txt":           "empty file",
     "header_only.txt":     "header only",
     "garbled_row.txt":     "non-numeric value",
-    "missing_column.txt":  "header has 8",
+    "missing_column.txt":  "header has 13",
     "nan_value.txt":       "NaN or inf",
     "inf_value.txt":       "NaN or inf",
     "decreasing_time.txt": "time does not increase",

@@ -6,17 +6,18 @@ import math
 import numpy as np
 import pytest
 
-NAMES = ["time", "v(outp)", "v(outn)"]
+NAMES = ["time", "v(outp)", "v(outn)", "v(vcm)"]
 T0 = 1e-6
 BAND = 0.01
 TIME = np.linspace(0.0, 20e-6, 10001)
 
 
-def recovery(tau_cm, tau_differential, start=0.5, offset=0.0):
+# vcm ramps with the supply up to T0, cm then relaxes to final
+def recovery(tau_cm, tau_differential, start=0.5, offset=0.0, final=1.65, vcm=1.65):
     since = np.clip(TIME - T0, 0.0, None)
-    cm = np.where(TIME < T0, 0.0, 1.65 * (1 - np.exp(-since / tau_cm)))
+    cm = np.where(TIME < T0, 0.0, final * (1 - np.exp(-since / tau_cm)))
     differential = np.where(TIME < T0, 0.0, start * np.exp(-since / tau_differential)) + offset
-    return [TIME, cm + differential / 2, cm - differential / 2]
+    return [TIME, cm + differential / 2, cm - differential / 2, vcm * np.clip(TIME / T0, 0.0, 1.0)]
 
 
 @pytest.mark.parametrize("tau_cm, tau_differential, start, expected", [
@@ -43,6 +44,51 @@ def test_ringing_fails(measure, failed):
     data = recovery(1e-6, 0.5e-6)
     data[1] = data[1] + 0.02 * np.sin(2 * np.pi * TIME / 0.2e-6)
     failed(measure("powerup", NAMES, data, "--start", T0), "did not settle")
+
+
+def test_latched_fails(measure, failed):
+    # both outputs at 3.1 V with vcm at 1.65 V
+    result = measure("powerup", NAMES, recovery(1e-6, 0.5e-6, final=3.1), "--start", T0)
+    failed(result, "output common mode ends at 3.1 V")
+    assert "from vcm (1.65 V)" in result.stderr
+
+
+@pytest.mark.parametrize("offset, passes", [
+    (0.015, True), (-0.015, True), (0.025, False), (-0.025, False),
+])
+def test_cm_error_limit(measure, failed, offset, passes):
+    # vcm away from 1.65 V, so that the script must read it
+    data = recovery(1e-6, 0.5e-6, final=1.5 + offset, vcm=1.5)
+    result = measure("powerup", NAMES, data, "--start", T0)
+    if passes:
+        assert result.code == 0, result.stderr
+        assert result.figures["t_up_us"] == pytest.approx(math.log((1.5 + offset) / BAND), rel=0.01)
+    else:
+        failed(result, "more than --cm-error 20 mV")
+
+
+def test_cm_error_option(measure, failed):
+    data = recovery(1e-6, 0.5e-6, final=1.65 + 0.025)
+    assert measure("powerup", NAMES, data, "--start", T0, "--cm-error", 0.03).code == 0
+    failed(measure("powerup", NAMES, data, "--start", T0), "from vcm")
+
+
+@pytest.mark.parametrize("name", NAMES[1:])
+def test_missing_column_fails(measure, failed, name):
+    keep = [index for index in range(4) if NAMES[index] != name]
+    data = recovery(1e-6, 0.5e-6)
+    names = [NAMES[index] for index in keep] + ["v(spare)"]
+    result = measure("powerup", names, [data[index] for index in keep] + [0 * TIME], "--start", T0)
+    failed(result, f"no column '{name}'")
+
+
+def test_columns_by_name(measure):
+    data = recovery(1e-6, 0.5e-6)
+    order = [0, 3, 2, 1]
+    result = measure("powerup", [NAMES[index] for index in order],
+                     [data[index] for index in order], "--start", T0)
+    assert result.code == 0, result.stderr
+    assert result.figures["t_up_us"] == pytest.approx(math.log(1.65 / BAND), rel=0.01)
 
 
 def test_start_outside_run_fails(measure, failed):
