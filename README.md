@@ -88,6 +88,15 @@ and Python 3 with NumPy are required as well.
 | `make test` | runs the pytest tests of the measurement scripts in `measure/` |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `bash .ci/run` | installs pytest and NumPy with pip and runs `make check` with an empty HOME, as CI does |
+| `make crossings` | runs the benches named in the Makefile's `CROSSING_BENCHES` at each crossing corner with `signoff sim` and writes `doc/crossings.txt` |
+| `make mismatch` | runs `openloop` over the 30 fixed mismatch seeds at tt with `signoff sim` and writes `doc/mismatch.txt` |
+
+The crossing corners (ff_hot, ss_hot_3v6, ss_cold_bcs and ff_cold_wcs) and
+the open-loop gain row under mismatch are declared in `crossings/crossings.toml`,
+which includes `signoff/wakefd.toml`. It is kept outside `signoff/`, so CI
+never runs it. The two records are generated files, committed with their
+targets. Each target writes its record even when a run fails, and then exits
+non-zero.
 
 The benches in `benches/` are plain ngspice decks named as the figures they
 print. Waveform figures (settling, THD, gain at the tone, power-up time) are
