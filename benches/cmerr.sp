@@ -32,9 +32,16 @@ foreach cm 0.9 1.2 1.5
   let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
   let inside = abs(vod) le 0.8
   let worst = vecmax(abs(vocm) * inside) * 1000
-  let swing = vecmax(abs(vod))
-  if swing < 0.8
-    echo "output swing only $&swing V at source common mode $cm"
+  let low = vecmin(vod)
+  let high = vecmax(vod)
+  let count = mean(inside) * length(inside)
+  if low > -0.8 or high < 0.8
+    echo "output difference spans only $&low to $&high V at source common mode $cm"
+    quit 1
+  end
+  * A latched amplifier sits outside the band at every step and would read 0 mV.
+  if count < 150
+    echo "only $&count of the sweep's points have the output difference within 0.8 V at source common mode $cm"
     quit 1
   end
   if worst > err_mv

@@ -15,7 +15,7 @@ vsn   sn    0     1.2
 rsp   sp    inp   100
 rsn   sn    inn   100
 
-xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi bias
+xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
 xcore vdd 0 sump sumn corep coren tp tn vbi vbp vbpc vbnc vbn core
 xcmfb vdd 0 outp outn vcm tp tn vbt cmfb
 xnet  inp inn sump sumn outp outn 0 fbnet

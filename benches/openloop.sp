@@ -16,7 +16,7 @@ evn   sn    ic    id    0     -0.5
 rsp   sp    sump  100
 rsn   sn    sumn  100
 
-xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi bias
+xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
 xcore vdd 0 sump sumn outp outn tp tn vbi vbp vbpc vbnc vbn core
 xcmfb vdd 0 outp outn vcm tp tn vbt cmfb
 xclp  outp  0     cap_cmim  w=36.4u l=36.4u

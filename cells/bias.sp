@@ -1,66 +1,99 @@
 * ---------------------------------------------------------------------------
 * bias.sp                 wide-swing cascode bias, 20 uA reference
 * ---------------------------------------------------------------------------
-.subckt bias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi
+.subckt bias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbts
 
 * reference input
 xn0   iref  iref  dn0   vss   sg13_hv_nmos  w=9.6u l=2u   ng=2   ; 20 uA, 2/5 of a 50 uA copy
 xrn0  dn0   vss   vss   rppd  w=2u   l=76.8u                      ; 10 kohm, 0.2 V
 
-* copies of the reference, degenerated like it
+* NMOS copies of the reference, degenerated like it
 xnc1  vbp   iref  dc1   vss   sg13_hv_nmos  w=48u  l=2u   ng=8   ; 100 uA into the vbp reference
 xrc1  dc1   vss   vss   rppd  w=10u  l=76.8u
-xnc2  vbi   iref  dc2   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; feeds the vbi reference
+xnc2  vbi   iref  dc2   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into the vbi reference
 xrc2  dc2   vss   vss   rppd  w=5u   l=76.8u
-xnc3  vbpc  iref  dc3   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; feeds the vbpc diode
+xnc3  pcr   iref  dc3   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA, the pcr diode and its replica
 xrc3  dc3   vss   vss   rppd  w=5u   l=76.8u
-xnc4  vbt   iref  dc4   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; follower pull-down
-xrc4  dc4   vss   vss   rppd  w=5u   l=76.8u
+xnc4  vbt   iref  dc4   vss   sg13_hv_nmos  w=48u  l=2u   ng=8   ; 100 uA follower pull-down
+xrc4  dc4   vss   vss   rppd  w=10u  l=76.8u
+xnc5  vbq   iref  dc5   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into the quiet reference
+xrc5  dc5   vss   vss   rppd  w=5u   l=76.8u
+xnc6  vbpc  iref  dc6   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA follower pull-down
+xrc6  dc6   vss   vss   rppd  w=5u   l=76.8u
+xnc7  gnc   iref  dc7   vss   sg13_hv_nmos  w=12u  l=2u   ng=2   ; 25 uA through the vbnc replica
+xrc7  dc7   vss   vss   rppd  w=2.5u l=76.8u
+xnc8  pm    iref  dc8   vss   sg13_hv_nmos  w=12u  l=2u   ng=2   ; 25 uA into the level-shift mirror
+xrc8  dc8   vss   vss   rppd  w=2.5u l=76.8u
 
 * vbp reference, PMOS source unit with its cascode
-xpr   pr    vbp   dpr   vdd   sg13_hv_pmos  w=60u  l=1u   ng=4   ; two units of the core source, 100 uA, area for the family ratio
+xpr   pr    vbp   dpr   vdd   sg13_hv_pmos  w=30u  l=0.5u ng=2   ; two units of the core source, 100 uA
 xrpr  vdd   dpr   vss   rppd  w=4u   l=23u                        ; 1.5 kohm, 0.15 V
-xprc  vbp   vbpc  pr    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4   ; core cascode density, 1.75 uA/um
+xprc  vbp   pcr   pr    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4   ; core cascode density, 1.75 uA/um
+xcpr  vdd   dpr   cap_cmim  w=20u  l=20u                          ; lowers the reference impedance above 100 MHz
 
-* vbpc diode
-xpcd  vbpc  vbpc  dpcd  vdd   sg13_hv_pmos  w=5u   l=1u   ng=1   ; 1/6 unit, source Vds about Vdsat + 0.15 V
-xrpcd vdd   dpcd  vss   rppd  w=2u   l=23u
+* Quiet line for the bias copies. The core's kicks on vbp must not reach the
+* vbn reference, the vbnc diode or the vbt replica through their PMOS copies.
+xpq   pq    vbq   dpq   vdd   sg13_hv_pmos  w=15u  l=0.5u ng=1   ; one source unit, 50 uA
+xrpq  vdd   dpq   vss   rppd  w=2u   l=23u
+xpqc  vbq   pcr   pq    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
+
+* PMOS cascode gate, replica diode and NMOS follower
+xpcd  pcr   pcr   dpcd  vdd   sg13_hv_pmos  w=2.5u l=1u   ng=1   ; 1/12 unit at 25 uA, source Vds about Vdsat + 0.15 V
+xrpcd vdd   dpcd  vss   rppd  w=1u   l=23u
+* The level shift takes its current from a mirror of its own. Fed from vbq,
+* it injected several hundred uA into pcr while vbq was still low at power-up
+* and held every PMOS cascode off for 2 us at ss_cold.
+xpm   pm    pm    dpm   vdd   sg13_hv_pmos  w=7.5u l=0.5u ng=1   ; 25 uA mirror input
+xrpm  vdd   dpm   vss   rppd  w=1u   l=23u
+xpgs  gpc   pm    dpgs  vdd   sg13_hv_pmos  w=7.5u l=0.5u ng=1   ; 25 uA into the level shift
+xrpgs vdd   dpgs  vss   rppd  w=1u   l=23u
+xnrs  gpc   gpc   pcr   vss   sg13_hv_nmos  w=80u  l=0.5u ng=8   ; follower replica, same density
+xnfs  vdd   gpc   vbpc  vss   sg13_hv_nmos  w=160u l=0.5u ng=16  ; pulls vbpc up hard after the VDD hold
+xcgpc vdd   gpc   cap_cmim  w=20u  l=20u
 
 * vbi reference, undegenerated unit of the input tail
 xpi   vbi   vbi   vdd   vdd   sg13_hv_pmos  w=80u  l=2u   ng=4   ; a sixth of the tail at the same L, Vsg near 1 V
 
-* PMOS copies for the NMOS lines and the replica, 100 uA for the vbn reference and the replica
-xp1   p1    vbp   dp1   vdd   sg13_hv_pmos  w=60u  l=1u   ng=4
+* PMOS copies from the quiet line
+xp1   p1    vbq   dp1   vdd   sg13_hv_pmos  w=30u  l=0.5u ng=2   ; 100 uA into the vbn reference
 xrp1  vdd   dp1   vss   rppd  w=4u   l=23u
-xp1c  vbn   vbpc  p1    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4
-xp2   p2    vbp   dp2   vdd   sg13_hv_pmos  w=30u  l=1u   ng=2
+xp1c  vbn   pcr   p1    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4
+xp2   p2    vbq   dp2   vdd   sg13_hv_pmos  w=15u  l=0.5u ng=1   ; 50 uA, the ncr diode and its replica
 xrp2  vdd   dp2   vss   rppd  w=2u   l=23u
-xp2c  vbnc  vbpc  p2    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
-xp3   p3    vbp   dp3   vdd   sg13_hv_pmos  w=60u  l=1u   ng=4
+xp2c  ncr   pcr   p2    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
+xp3   p3    vbq   dp3   vdd   sg13_hv_pmos  w=30u  l=0.5u ng=2   ; 100 uA into the vbt replica
 xrp3  vdd   dp3   vss   rppd  w=4u   l=23u
-xp3c  ra    vbpc  p3    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4
+xp3c  ra    pcr   p3    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4
+xp4   p4    vbq   dp4   vdd   sg13_hv_pmos  w=15u  l=0.5u ng=1   ; 50 uA follower pull-up
+xrp4  vdd   dp4   vss   rppd  w=2u   l=23u
+xp4c  vbnc  pcr   p4    vdd   sg13_hv_pmos  w=28u  l=1u   ng=2
 
 * vbn reference, NMOS sink unit with its cascode
-xnr   nr    vbn   dnr   vss   sg13_hv_nmos  w=24u  l=1u   ng=4   ; two units of the core sink, 100 uA
+xnr   nr    vbn   dnr   vss   sg13_hv_nmos  w=12u  l=0.5u ng=2   ; two units of the core sink, 100 uA
 xrnr  dnr   vss   vss   rppd  w=4u   l=30.7u                      ; 2 kohm, 0.2 V
-xnrc  vbn   vbnc  nr    vss   sg13_hv_nmos  w=28u  l=1u   ng=4   ; core cascode density, 3.5 uA/um
+xnrc  vbn   ncr   nr    vss   sg13_hv_nmos  w=28u  l=1u   ng=4   ; core cascode density, 3.5 uA/um
+xcnr  dnr   vss   cap_cmim  w=20u  l=20u
 
-* vbnc diode
-xncd  vbnc  vbnc  dncd  vss   sg13_hv_nmos  w=2u   l=1u   ng=1   ; 1/6 unit, sink Vds about Vdsat + 0.15 V
-xrncd dncd  vss   vss   rppd  w=2u   l=30.7u
+* NMOS cascode gate, replica diode and PMOS follower
+xncd  ncr   ncr   dncd  vss   sg13_hv_nmos  w=1u   l=1u   ng=1   ; 25 uA, sized for the cascodes' real threshold, sink Vds near 0.45 V
+xrncd dncd  vss   vss   rppd  w=1u   l=70u
+xpns  ncr   gnc   gnc   ncr   sg13_hv_pmos  w=32u  l=0.5u ng=4   ; follower replica, body to source
+xpfn  vss   gnc   vbnc  vbnc  sg13_hv_pmos  w=64u  l=0.5u ng=8   ; pulls vbnc down hard after the ground hold
+xcgnc gnc   vss   cap_cmim  w=20u  l=20u
 
-* vbt replica: a third of a sensor on two tail units, 100 uA
+* vbt replica, sensed at vbts so that a bench can break the loop
 xrs   ra    vcm   rt    vss   sg13_hv_nmos  w=20u  l=0.5u ng=2   ; sensor density, so rt sits at vcm - Vgs like the tails
-xrt   rt    vbt   vss   vss   sg13_hv_nmos  w=48u  l=1u   ng=4   ; two sensor tail units
-xrf   vdd   ra    vbt   vss   sg13_hv_nmos  w=10u  l=1u   ng=2   ; follower closes the replica loop
+xrt   rt    vbts  vss   vss   sg13_hv_nmos  w=48u  l=1u   ng=4   ; two sensor tail units, 100 uA
+xrf   vdd   ra    vbt   vss   sg13_hv_nmos  w=40u  l=0.5u ng=8   ; follower pole well above the loop crossover
 
 * bypass
 xcbp  vdd   vbp   cap_cmim  w=30u  l=30u
 xcbi  vdd   vbi   cap_cmim  w=30u  l=30u
-xcbpc vdd   vbpc  cap_cmim  w=20u  l=20u
-xcbnc vbnc  vss   cap_cmim  w=20u  l=20u
+xcbq  vdd   vbq   cap_cmim  w=20u  l=20u
+xcbpc vdd   pcr   cap_cmim  w=20u  l=20u
+xcbnc ncr   vss   cap_cmim  w=20u  l=20u
 xcbn  vbn   vss   cap_cmim  w=30u  l=30u
 xcbt  vbt   vss   cap_cmim  w=30u  l=30u
-xcrf  ra    vss   cap_cmim  w=56u  l=56u                          ; dominant pole of the replica loop, well under the vbt pole
+xcrf  ra    vss   cap_cmim  w=70u  l=70u                          ; dominant pole of the replica loop
 
 .ends bias

@@ -11,8 +11,8 @@ xm1   fn    sump  cs    cs    sg13_hv_pmos  w=360u l=0.5u ng=36  ; near weak inv
 xm2   fp    sumn  cs    cs    sg13_hv_pmos  w=360u l=0.5u ng=36
 
 * upper PMOS sources, 26 units of 50 uA
-xmp1  tp    vbp   dp1   vdd   sg13_hv_pmos  w=780u l=1u   ng=52  ; It = 1.3 mA, Vov about 0.28 V
-xmp2  tn    vbp   dp2   vdd   sg13_hv_pmos  w=780u l=1u   ng=52
+xmp1  tp    vbp   dp1   vdd   sg13_hv_pmos  w=390u l=0.5u ng=26  ; It = 1.3 mA, Vov about 0.28 V, L=0.5u for a quarter of the gate charge
+xmp2  tn    vbp   dp2   vdd   sg13_hv_pmos  w=390u l=0.5u ng=26
 xrp1  vdd   dp1   vss   rppd  w=52u  l=23u                        ; 115 ohm, 0.15 V at It
 xrp2  vdd   dp2   vss   rppd  w=52u  l=23u
 
@@ -25,8 +25,8 @@ xmnc1 outp  vbnc  fp    vss   sg13_hv_nmos  w=200u l=1u   ng=20  ; 0.7 mA, 3.5 u
 xmnc2 outn  vbnc  fn    vss   sg13_hv_nmos  w=200u l=1u   ng=20
 
 * NMOS sinks, 17 units of 50 uA
-xmn1  fp    vbn   dn1   vss   sg13_hv_nmos  w=204u l=1u   ng=34  ; Isink = 0.85 mA
-xmn2  fn    vbn   dn2   vss   sg13_hv_nmos  w=204u l=1u   ng=34
+xmn1  fp    vbn   dn1   vss   sg13_hv_nmos  w=102u l=0.5u ng=17  ; Isink = 0.85 mA, L=0.5u for a quarter of the gate charge
+xmn2  fn    vbn   dn2   vss   sg13_hv_nmos  w=102u l=0.5u ng=17
 xrn1  dn1   vss   vss   rppd  w=34u  l=30.7u                      ; 235 ohm, 0.2 V at Isink
 xrn2  dn2   vss   vss   rppd  w=34u  l=30.7u
 

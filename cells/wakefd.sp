@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .subckt wakefd vdd vss iref vcm inp inn outp outn
 
-xbias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi bias
+xbias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
 xcore vdd vss sump sumn outp outn tp tn vbi vbp vbpc vbnc vbn core
 xcmfb vdd vss outp outn vcm tp tn vbt cmfb
 xnet  inp inn sump sumn outp outn vss fbnet
