@@ -38,7 +38,7 @@ check: all test
 
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS        := ff_hot ss_hot_3v6 ss_cold_bcs ff_cold_wcs
-CROSSING_BENCHES := openloop loop closedloop supply powerup settle cmerr gain
+CROSSING_BENCHES := openloop loop biasloop closedloop supply powerup settle cmerr gain
 RECORD_JOBS      ?= 3
 CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).status))
 

@@ -31,7 +31,7 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
      - serious
      - C1 = 2 Cf across each Rin, so the gain is 2 at all frequencies
      - ``bandwidth`` and ``pm_dm`` at every corner
-     - met on the schematic, 20.9 MHz worst (ss_hot), 87.5 deg worst
+     - met on the schematic, 20.9 MHz worst (ss_hot), 87.6 deg worst
        (ff_cold)
    * - 2
      - ``loop`` on a drawn cell with the sensors wired inside it breaks only a
@@ -41,7 +41,7 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
        outputs on the load side of the probes
      - ``pm_cm`` at every corner; ``loop`` measures the crossover and fails
        when the loop gain never crosses 0 dB
-     - met on the schematic, 84.0 deg worst (ff_cold), crossover 55.3 MHz at
+     - met on the schematic, 85.2 deg worst (ff_cold), crossover 53.0 MHz at
        tt; not yet extracted
    * - 3
      - ``settle`` at ss_hot: the budget left out 0.7 pF of load
@@ -57,29 +57,29 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
        insufficient in simulation, the drive of plan change B failed review
      - ``settle`` prints the peak disturbance of ``vbn``, ``vbp`` and
        ``vbt``
-     - open: 124 mV on ``vbn`` and 93 mV on ``vbp`` at tt, settling 56.1 ns
-       and 115.5 ns at tt
+     - open after plan change C: 51 mV on ``vbn`` and 85 mV on ``vbp`` at
+       tt, settling 22.0 ns and 31.0 ns at tt
    * - 5
      - ``cm_error_mismatch``: the PMOS to NMOS family ratio of small
        reference devices moves both outputs
      - serious
-     - degenerated ratio devices of hundreds of um2; the first circuit still
-       uses 100 uA references of 24 to 60 um2
+     - degenerated ratio devices of hundreds of um2; the present circuit
+       uses L = 0.5 um references of 6 to 15 um2
      - ``cm_error_mismatch`` over 30 seeds
-     - open: 23.9 mV worst, 1 of 30 seeds over 20 mV
+     - open: 49.4 mV worst, 11 of 30 seeds over 20 mV
    * - 6
      - ``cmerr``: sensor tails at a different Vds from a wide-swing
        reference
      - moderate
      - ``vbt`` from a replica sensor gated by ``vcm``
      - ``cm_error`` at every corner
-     - met on the schematic, 10.0 mV worst (ss_hot)
+     - met on the schematic, 8.4 mV worst (ff_cold)
    * - 7
      - release from VDD starves the PMOS cascode
      - moderate
      - It = 2 Ip + 0.1 mA
      - ``settle`` prints the lowest PMOS cascode current
-     - 34.1 uA at tt and 14.6 uA at ss_cold after the release from VDD; the
+     - 14.1 uA at tt and 15.4 uA at ss_cold after the release from VDD; the
        cascode stays on
    * - 8
      - ``openloop`` with mismatch: pair mismatch in the split sensors gives a
@@ -87,8 +87,8 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
      - moderate
      - the four pairs and their Rs as one common-centroid group, Rs of
        165 um2
-     - ``make mismatch`` (not built yet)
-     - open, listed as pending
+     - ``make mismatch``
+     - open: the bench finds no null on 6 of 30 seeds (mismatch record)
    * - 9
      - ``settle`` at ss_cold: the summing nodes rise to about 1.8 V while the
        outputs are held at VDD and the input tail leaves saturation
@@ -233,3 +233,169 @@ lines. Its review found the following faults, so the change was not built.
 
 The item stays on the pending list until a new drive is planned and
 reviewed.
+
+5. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its cells, benches and scripts,
+by a clean-clone ``signoff run`` and by scratch simulations on copies of the
+cells. The table gives each finding and its state after plan change C
+(section 6), from the project's ``signoff run`` on the schematic unless
+stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and status
+   * - R1
+     - ``settle`` held the outputs 0.17 to 0.23 V below VDD and 94 mV above
+       ground, and released the VDD hold after 100 ns
+     - serious
+     - 80 um NMOS and 300 um PMOS switches with 1 ns edges, releases from a
+       steady hold
+     - ``settle`` prints ``held_gnd_mv`` and ``held_vdd_mv`` and fails over
+       50 mV: 38.2 mV worst (ss_hot)
+   * - R2
+     - ``settle`` and ``powerup`` passed an amplifier latched at 3.1 V
+     - serious
+     - both scripts fail when the final common mode lies more than 20 mV from
+       ``vcm``; ``cmerr`` fails when its sweep never enters the band
+     - pytest cases with latched waveforms; the fault ``sensor_polarity``
+       fails ``function_tt``
+   * - R3
+     - the ``vbt`` replica loop rang at 16 MHz
+     - serious
+     - 7.4 pF on ``ra``, a 40 um follower at 100 uA, sensed at the pin
+       ``vbts``
+     - ``biasloop`` and the row ``bias_loop_pm``: 66.1 deg worst (ff_cold),
+       met
+   * - R4
+     - ``vbp`` and ``vbn`` recover in tens of ns
+     - serious
+     - quiet copy line, L = 0.5 um sources and sinks; a driver inside a loop
+       around the reference is not built
+     - ``settle`` prints every line's deviation at 12 ns; open, -49 mV on
+       ``vbp`` and +18 mV on ``vbn`` at tt
+   * - R5
+     - the class-A loop is at its limit with ideal lines
+     - serious
+     - CL, Ip and Vr unchanged; no class-AB boost was planned
+     - the three settling rows, open (wakefd design failures, section 5)
+   * - R6
+     - +7 mV systematic offset from the sensors' drain asymmetry
+     - serious
+     - rppd loads on the vcm-side drains, about 0.5 V below VDD
+     - ``cm_error``: 5.0 to 8.4 mV, met; common mode 3 to 4 mV below ``vcm``
+       at tt
+   * - R7
+     - differential step settling has a 97 ns tail
+     - moderate
+     - none required by a row
+     - datasheet curve, not made yet
+   * - R8
+     - PMOS cascode at the edge of saturation at the high peak
+     - moderate
+     - not changed; the top stack has no room
+     - ``thd`` at ss_hot: -62.6 dBc (stretch, met), worse than -68.9 dBc
+       before, because the L = 0.5 um sources have less output resistance
+   * - R9
+     - sink margin of 33 mV at ff_cold
+     - moderate
+     - the ``vbnc`` diode resized, so the sink drains sit near 0.66 V
+       instead of 0.53 V at tt
+     - ``dc_gain``: 61.2 dB (ss_hot) to 66.1 dB (ff_cold), met; the
+       crossings record
+   * - R10
+     - closed-loop gain margin of 0.018 V/V at ss_hot
+     - moderate
+     - none needed
+     - ``function``: 1.976 at ss_hot, met
+   * - R11
+     - the family ratio costs about 1.1 V times d
+     - moderate
+     - not reached: the L = 0.5 um references have a quarter of the area
+     - ``cm_error_mismatch``: 49.4 mV worst, open (wakefd design failures,
+       section 8)
+
+The corrections to the plan's recovery section (P1 to P7) are used as
+follows. The bound is evaluated at the corner from true holds (P1, P6). Vr
+and Ip are unchanged (P2, P3). ``settle`` prints the weighted sum of the line
+deviations at 12 ns, ``lines_gnd_mv`` and ``lines_vdd_mv``, with the
+sensitivities measured on the new circuit at tt (P4). No clamp and no top
+degeneration was added (P5). The review of plan change C was given R8, R9
+and the corrected headroom table and worked all four corners and ss_hot at
+3.6 V (P7).
+
+6. Plan change C: common-mode recovery
+======================================
+
+Plan change C drives the PMOS cascode gate from an NMOS follower and the NMOS
+cascode gate from a PMOS follower, each strong in the direction its line is
+kicked, feeds the bias copies from a quiet reference line ``vbq``, senses the
+``vbt`` replica loop at a new bias pin ``vbts`` with a stronger follower,
+runs the core sources and sinks and their references at L = 0.5 um, and puts
+the vcm-side sensor drains on rppd loads. The plan stated its own estimate:
+the bound is unchanged, the weighted line sum at 12 ns stays near 100 mV and
+200 mV, and the settling rows stay open. It was reviewed by one reviewer who
+had only the specification, the plan change, the headroom table and
+findings R8 and R9, and who worked cases by hand and with small simulations
+of single devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and status
+   * - C1
+     - the plan's own line sums (98 mV and 193 mV) miss the 2 mV budget, and
+       it was measured short of the rails at two corners
+     - serious
+     - measured at the rails at all five cases before adoption; the ``vbp``
+       and ``vbn`` drivers need a plan of their own
+     - the three settling rows, open with 22.0 to 45.4 ns
+   * - C2
+     - the ``vbt`` residual at 12 ns comes from the replica loop, which
+       senses the kicked line
+     - serious
+     - not built: a twin follower's offset reaches ``vbt``, at 5.6 mV of
+       output common mode per mV, and the mismatch row
+     - ``settle`` deviation of ``vbt``: 4 to 10 mV at 12 ns, open
+   * - C3
+     - L = 0.5 um references double their Vth sigma, so the worst of 30
+       seeds is near 24 mV or more
+     - serious
+     - confirmed; references back at L = 1 um gave a 111.7 mV systematic
+       error (attempt 3) and were rejected
+     - ``cm_error_mismatch``: 49.4 mV, open
+   * - C4
+     - L = 0.5 um sources and sinks lose output resistance, and the gain was
+       shown at two corners
+     - moderate
+     - gain run at every corner and crossing
+     - ``dc_gain``: 61.2 dB worst (ss_hot), met
+   * - C5
+     - the supply tally counted the ``gnc`` sink twice and left 85 uA
+       unexplained
+     - moderate
+     - tally corrected; the level shift's own mirror (25 uA) was added after
+       review
+     - ``supply_current``: 4.94 mA at tt, met
+   * - C6
+     - ``vbpc`` sits 21 to 29 mV above ``pcr`` because the follower and its
+       replica run at different Vds
+     - minor
+     - accepted; it costs the PMOS source 25 mV of its Vds at ss_hot
+     - ``dc_gain`` and ``thd`` at ss_hot, met
+
+Start-up failed after the review, when the level shift was still fed from
+``vbq`` (wakefd design failures, section 6); its own mirror mends it and
+``powerup`` covers it at every corner.

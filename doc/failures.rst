@@ -132,3 +132,178 @@ mostly from the PMOS reference and its copy (4 to 5 mV each) and the ``vbt``
 replica (4 mV). The row stays open until the reference devices are sized for
 a ratio sigma under 0.15%, which the present supply budget does not allow at
 the core's current density.
+
+4. The settle bench did not hold the outputs at the rails
+=========================================================
+
+The first settle bench held the outputs at 3.13 V and 94 mV at tt, and
+released the VDD hold after 100 ns, while the lines were still moving. The
+repaired bench holds each output within 50 mV of its rail from a steady state
+(the clamped operating point for the ground hold, 1.1 us for the VDD hold),
+with switches of 80 um (NMOS) and 300 um (PMOS) at minimum length driven by
+1 ns gate edges, and it fails when the final common mode lies more than
+20 mV from ``vcm``. On the first circuit it reads the starting point below
+(``signoff sim``, schematic). Held levels are the larger distance of either
+output from its rail over the last 10% of each hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_gnd_ns
+     - t_vdd_ns
+     - held, gnd / vdd (mV)
+   * - tt
+     - 58.4
+     - 119.2
+     - 24.3 / 24.9
+   * - ss_hot
+     - 72.2
+     - 150.9
+     - 37.0 / 38.5
+   * - ss_cold
+     - 59.2
+     - 116.9
+     - 21.2 / 30.8
+   * - ff_cold
+     - 50.1
+     - 123.9
+     - 17.7 / 17.3
+   * - ss_hot, 3.6 V
+     - 72.2
+     - 151.5
+     - 33.5 / 37.0
+
+The cascode lines, which the first bench did not save, moved most: 12 ns
+after the release from ground ``vbnc`` stood 535 mV above its final value,
+and 12 ns after the release from VDD ``vbpc`` stood 519 mV below it and
+``vbp`` 147 mV below it (tt). During a hold at VDD the PMOS cascodes conduct
+in reverse from the held output into ``tp``, so ``tp`` sits near VDD and the
+PMOS sources are in triode; the hold at ground collapses the NMOS stack the
+same way. The change of channel charge at release lands on the gate lines,
+so the kicks follow from the hold itself and only the lines' drive and the
+gate charge can be changed. With every line driven by an ideal copy of
+itself (scratch diagnostic on a copy of the cells, first circuit, tt) the
+common mode settled in 17.2 ns from ground and 18.0 ns from VDD.
+
+5. Common-mode recovery, plan change C
+======================================
+
+Plan change C (wakefd design review, section 5) drives the cascode gate
+lines from source followers that are strong in the direction each line is
+kicked, gives the bias copies a quiet reference line ``vbq``, damps and
+senses the ``vbt`` replica loop at its own pin, shortens the core sources and
+sinks and their references to L = 0.5 um, and puts the vcm-side sensor
+drains on rppd loads near ``tp``. Each attempt was run with ``signoff run``
+on a copy of the project (schematic); the adopted one is the project's own
+run. Line deviations are 12 ns after each release at tt, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - t_gnd_ns / t_vdd_ns, tt, ss_hot, ss_cold, ff_cold
+     - ss_hot 3.6 V
+     - line deviations, gnd then vdd (vbn vbp vbt vbi vbpc vbnc)
+     - supply (tt)
+   * - 1 (adopted)
+     - plan change C as reviewed
+     - 22.0 / 31.0, 26.9 / 45.4, 23.6 / 42.5, 30.2 / 24.2
+     - 36.6
+     - +17.6 -5.9 +4.4 +5.0 -7.6 +15.8; -1.0 -49.1 -6.7 -3.6 -1.0 -23.6
+     - 4.94 mA
+   * - 2
+     - attempt 1 with the bias copies on ``vbp`` and no quiet line
+     - 25.2 / 51.2, 31.2 / 66.8, 26.9 / 55.3, 21.0 / 41.0
+     - 66.1
+     - +19.0 -5.6 +4.4 +5.0 -7.2 +16.4; +47.1 -46.2 +5.1 -4.6 +13.6 +36.3
+     - 4.94 mA
+   * - 3
+     - attempt 1 with the bias reference and copy devices back at L = 1 um
+       and their former area, for matching
+     - settle failed its vcm check at tt and ss_hot; 24.1 / 41.6 at ss_cold,
+       30.7 / 24.4 at ff_cold
+     - failed
+     - not read
+     - 5.05 mA
+
+The held levels of attempt 1 are 24.1 / 24.8 mV at tt and 36.6 / 38.2 mV at
+ss_hot, the worst corner. Attempt 3 mirrors L = 0.5 um core devices from
+L = 1 um references, and the ratio error moved the output common mode by
+111.7 mV at ss_hot (``cm_error``), lowered ``dc_gain`` to 59.6 dB there and
+raised the supply current over 5 mA, so it was rejected.
+
+Cause of the remaining miss. With the measured sensitivities of the new
+circuit (tt: 3.25 mV per mV on ``vbp``, 2.40 on ``vbn``, 5.62 on ``vbt``,
+1.04 on ``vbi``, 0.23 on ``vbpc``, 0.06 on ``vbnc``; ss_hot within 7% of
+these, scratch, 1 mV step on one line) the weighted sum of the line
+deviations at 12 ns is 94 mV from ground and 205 mV from VDD at tt, against
+the 2 mV budget. The ``vbp`` kick at the release from VDD (-49 mV at tt,
+-58 mV at ss_hot) and the ``vbn`` kick at the release from ground (+18 mV at
+tt, +26 mV at ss_hot) take most of it: both lines are driven by degenerated
+diode references of 100 uA, which return a few hundred fC only in tens of
+ns, and both kicks steal slew current, so the common mode is still slewing
+12 ns after release. The bound of architecture section 3.4 (16.0 / 16.3 ns
+at tt, 17.9 / 16.5 ns at ss_hot, 19.4 ns at ss_hot and 3.6 V) is untouched
+by this change. The next lever is a driver on ``vbp``, ``vbn`` and ``vbt``
+that is strong in the kicked direction and sits inside a loop around the
+reference device, so that its offset does not reach the line; it needs its
+own plan, review and supply budget (4.94 mA leaves 60 uA at tt). The three
+settling rows stay open with the figures of attempt 1.
+
+6. A level shift that held the PMOS cascodes off at power-up
+============================================================
+
+The first build of plan change C fed the ``vbpc`` level shift from the quiet
+line ``vbq``. ``powerup`` read 3.26 us at ss_cold (``signoff run``,
+schematic). While ``vbq`` was still low the feed ran fully on and pushed
+several hundred uA through the replica diode into ``pcr``, which held the
+PMOS cascodes and the ``vbp`` reference off, so ``vbq`` rose slowly. The
+feed now mirrors an NMOS copy of the reference of its own, and ``powerup``
+reads 0.99 to 1.02 us at every corner.
+
+7. A latched amplifier passed the cmerr bench
+=============================================
+
+With the sensor-polarity fault planted (one pair of half A with its drains
+swapped), the amplifier latched and ``cmerr`` read 0 mV, because the sweep
+never brought the output difference inside the 0.8 V band and the bench
+checked only the largest difference. The bench now fails unless the output
+difference spans -0.8 to 0.8 V and at least 150 points of each sweep lie
+inside the band.
+
+8. Common-mode error over the mismatch seeds, after plan change C
+=================================================================
+
+The systematic offset of the first circuit (+7 mV at tt, from the vcm-side
+sensor drains sitting 0.5 V above the output-side drains) is gone: the
+rppd loads put both drains within about 50 mV of ``tp`` and the output
+common mode sits 3 to 4 mV below ``vcm`` at tt. The mismatch row got worse,
+because the references of plan change C run at L = 0.5 um with a quarter of
+their former area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst of 30 seeds (tt)
+     - seeds over 20 mV
+   * - 1 (adopted)
+     - 49.4 mV, seed 6
+     - 11
+   * - 2
+     - 39.3 mV, seed 3
+     - 13
+   * - 3
+     - 79.5 mV, seed 6
+     - 29
+
+No per-device breakdown of the worst seed was simulated. The estimate from
+the kit's matching coefficients, with the sensitivities above, gives a sigma
+of about 8 mV from the references alone: the ``vbn`` reference (12 um by
+0.5 um, about 6.9 mV), the ``vbp`` reference (about 3.8 mV) and the copy from
+``vbq`` into the ``vbn`` reference (about 6.6 mV of family ratio). The row
+needs the references at L = 0.5 um with several times their area, which at
+the core's current density costs current that the supply row does not have,
+or a mirror whose ratio is set by its rppd degeneration. It stays open.

@@ -34,11 +34,11 @@ The blocks are hand-written SPICE subcircuits, one a file in `cells/`.
 
 | block  | ports, in order                                   | contents |
 |--------|---------------------------------------------------|----------|
-| bias   | vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi        | 20 uA reference, degenerated 50 uA copies, wide-swing cascode references, `vbt` replica sensor, `vbi` tail reference |
+| bias   | vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbts   | 20 uA reference, degenerated copies, quiet copy line, cascode gate followers, `vbt` replica loop sensed at `vbts`, `vbi` tail reference |
 | core   | vdd vss sump sumn outp outn tp tn vbi vbp vbpc vbnc vbn | PMOS input pair with body tied to source, tail, degenerated sources and sinks, cascodes |
 | cmfb   | vdd vss senp senn vcm tp tn vbt                   | halves A and B, four rppd-degenerated NMOS pairs |
 | fbnet  | inp inn sump sumn outp outn vss                   | Rin 100 kOhm with C1 1 pF, Rf 200 kOhm with Cf 0.5 pF, 2 pF loads |
-| wakefd | vdd vss iref vcm inp inn outp outn                | the four blocks joined |
+| wakefd | vdd vss iref vcm inp inn outp outn                | the four blocks joined, `vbts` tied to `vbt` |
 
 ## 2. Results
 
@@ -46,33 +46,52 @@ The table gives every row of the specification from `signoff run
 signoff/wakefd.toml` on the schematic (with junction areas and estimated wire
 loads) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold
 (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). No block is drawn yet, so no
-figure is extracted. The run column names the command that made each figure,
-and the tt column and the worst value come from the same run.
+figure is extracted. Every figure in the table comes from that one run, and
+the tt column and the worst value come from the same run.
 
-| row | limit | tt | worst | at | netlist | run | status |
-|-----|-------|----|-------|----|---------|-----|--------|
-| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | schematic | signoff run | met |
-| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.978 | ss_hot | schematic | signoff run | met |
-| dc_gain (openloop.adm_db) | at least 60 dB | 64.3 | 62.9 | ss_hot | schematic | signoff run | met |
-| pm_dm (loop.pm_dm_deg) | at least 60 deg | 87.9 | 87.5 | ff_cold | schematic | signoff run | met |
-| pm_cm (loop.pm_cm_deg) | at least 45 deg | 84.6 | 84.0 | ff_cold | schematic | signoff run | met |
-| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 56.1 | 70.0 | ss_hot | schematic | signoff run | missed, pending |
-| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 115.5 | 142.7 | ss_hot | schematic | signoff run | missed, pending |
-| cm_error (cmerr.err_mv) | at most 20 mV | 7.9 | 10.0 | ss_hot | schematic | signoff run | met |
-| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 23.9 | 23.9 | tt, seed 19 | schematic | signoff run | missed, pending |
-| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.1 | 20.9 | ss_hot | schematic | signoff run | met |
-| supply_current (supply.idd_ma) | at most 5 mA | 4.72 | 4.72 | tt | schematic | signoff run | met |
-| powerup (powerup.t_up_us) | at most 2 us | 1.03 | 1.04 | ss_hot | schematic | signoff run | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | none | not built, pending |
-| thd (thd.thd_dbc), stretch | at most -60 dBc | -90.8 | -68.9 | ss_hot | schematic | signoff run | met |
-| cm_settle_gnd_fast, stretch | at most 15 ns | 56.1 | 56.1 | tt | schematic | signoff run | missed |
-| cm_settle_vdd_fast, stretch | at most 15 ns | 115.5 | 115.5 | tt | schematic | signoff run | missed |
-| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 147.7 | ss_hot, 3.6 V | schematic | signoff run | missed, pending |
+| row | limit | tt | worst | at | netlist | status |
+|-----|-------|----|-------|----|---------|--------|
+| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | schematic | met |
+| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.976 | ss_hot | schematic | met |
+| dc_gain (openloop.adm_db) | at least 60 dB | 65.1 | 61.2 | ss_hot | schematic | met |
+| pm_dm (loop.pm_dm_deg) | at least 60 deg | 88.0 | 87.6 | ff_cold | schematic | met |
+| pm_cm (loop.pm_cm_deg) | at least 45 deg | 86.4 | 85.2 | ff_cold | schematic | met |
+| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 22.0 | 30.2 | ff_cold | schematic | missed, pending |
+| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 31.0 | 45.4 | ss_hot | schematic | missed, pending |
+| cm_error (cmerr.err_mv) | at most 20 mV | 6.8 | 8.4 | ff_cold | schematic | met |
+| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 49.4 | 49.4 | tt, seed 6 | schematic | missed, pending |
+| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 27.2 | 20.9 | ss_hot | schematic | met |
+| supply_current (supply.idd_ma) | at most 5 mA | 4.94 | 4.94 | tt | schematic | met |
+| powerup (powerup.t_up_us) | at most 2 us | 0.99 | 1.02 | ss_hot | schematic | met |
+| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | not built, pending |
+| thd (thd.thd_dbc), stretch | at most -60 dBc | -83.9 | -62.6 | ss_hot | schematic | met |
+| cm_settle_gnd_fast, stretch | at most 15 ns | 22.0 | 22.0 | tt | schematic | missed |
+| cm_settle_vdd_fast, stretch | at most 15 ns | 31.0 | 31.0 | tt | schematic | missed |
+| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 36.6 | ss_hot, 3.6 V | schematic | missed, pending |
+| bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 68.3 | 66.1 | ff_cold | schematic | met |
 
-The common-mode loop crosses 0 dB at 55.3 MHz and the differential loop at
-25.5 MHz (``loop``, tt, schematic). The settling rows miss because the bias
-lines are kicked at each release; the causes and the attempts are in wakefd
-design failures, and every unmet row is listed in `signoff/pending`.
+The settle bench holds each output within 50 mV of its rail before each
+release. The held levels beside the settling rows are given in the next
+table, as the larger distance of either output from its rail over the last
+10% of each hold, with the weighted sum of the six bias lines' deviations
+12 ns after each release (`settle`, same run).
+
+| corner | t_gnd_ns | t_vdd_ns | held gnd / vdd (mV) | line sum at 12 ns, gnd / vdd (mV) |
+|--------|----------|----------|---------------------|-----------------------------------|
+| tt | 22.0 | 31.0 | 24.1 / 24.8 | 94 / 205 |
+| ss_hot | 26.9 | 45.4 | 36.6 / 38.2 | 117 / 219 |
+| ss_cold | 23.6 | 42.5 | 20.9 / 30.7 | 92 / 175 |
+| ff_cold | 30.2 | 24.2 | 17.5 / 17.2 | 77 / 195 |
+| ss_hot, 3.6 V | 26.9 | 36.6 | 33.1 / 36.7 | 119 / 265 |
+
+The common-mode loop crosses 0 dB at 53.0 MHz and the differential loop at
+25.7 MHz, and the `vbt` replica loop at 14.7 MHz (`loop` and `biasloop`, tt,
+schematic). The settling rows miss because the `vbp` and `vbn` lines are
+kicked at each release and their degenerated diode references return the
+charge in tens of ns; the mismatch row misses because the references of the
+L = 0.5 um current sources are small. The causes and the recorded attempts
+are in wakefd design failures, and every unmet row is listed in
+`signoff/pending`.
 
 ## 3. Checks
 
