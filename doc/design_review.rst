@@ -339,12 +339,36 @@ cascode gate from a PMOS follower, each strong in the direction its line is
 kicked, feeds the bias copies from a quiet reference line ``vbq``, senses the
 ``vbt`` replica loop at a new bias pin ``vbts`` with a stronger follower,
 runs the core sources and sinks and their references at L = 0.5 um, and puts
-the vcm-side sensor drains on rppd loads. The plan stated its own estimate:
-the bound is unchanged, the weighted line sum at 12 ns stays near 100 mV and
-200 mV, and the settling rows stay open. It was reviewed by one reviewer who
-had only the specification, the plan change, the headroom table and
-findings R8 and R9, and who worked cases by hand and with small simulations
-of single devices.
+the vcm-side sensor drains on rppd loads. The plan stated its budgets as
+follows, with figures from scratch runs on copies of the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - estimate in the plan
+   * - settling bound, architecture section 3.4
+     - unchanged, since CL, Ip and Vr do not move: 16.0 / 16.3 ns at tt,
+       17.9 / 16.5 ns at ss_hot, 19.4 ns from VDD at ss_hot and 3.6 V
+   * - supply at tt
+     - PMOS sources 2.6 mA (they carry the output-side sensor current),
+       input tail 0.3 mA, vcm-side sensor current 1.2 mA, bias 0.745 mA
+       (20 uA reference, 100 uA ``vbp`` reference, 50 uA ``vbi``, 50 uA
+       ``pcr`` diode and level shift, 100 uA ``vbt`` follower, 50 uA ``vbq``,
+       50 uA ``vbpc`` follower, 100 uA ``vbn`` reference, 50 uA ``ncr``
+       diode and replica, 100 uA ``vbt`` replica, 50 uA ``vbnc`` follower);
+       4.85 mA
+   * - sensitivities, mV of output common mode per mV
+     - tt: ``vbp`` 3.25, ``vbn`` 2.40, ``vbt`` 5.62, ``vbi`` 1.04, ``vbpc``
+       0.23, ``vbnc`` 0.06; ss_hot within 7% of these
+   * - weighted line sum at 12 ns, tt
+     - about 98 mV from ground and 193 mV from VDD, against 2 mV, so the
+       settling rows were expected to stay open
+
+The plan change was reviewed by one reviewer who had only the
+specification, the plan change, the headroom table and findings R8 and R9,
+and who worked cases by hand and with small simulations of single devices.
 
 .. list-table::
    :header-rows: 1

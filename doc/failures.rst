@@ -280,30 +280,49 @@ The systematic offset of the first circuit (+7 mV at tt, from the vcm-side
 sensor drains sitting 0.5 V above the output-side drains) is gone: the
 rppd loads put both drains within about 50 mV of ``tp`` and the output
 common mode sits 3 to 4 mV below ``vcm`` at tt. The mismatch row got worse,
-because the references of plan change C run at L = 0.5 um with a quarter of
-their former area.
+because the references of the L = 0.5 um current sources have a quarter of
+their former area. The worst seed of each attempt was broken down by running
+its operating point (source common mode 1.2 V, no input difference) with the
+same seed and comparing each branch current with the run without mismatch.
+A branch's share is its current change per side times 1.09 mV/uA, the
+output common-mode shift for 1 uA drawn from each output (scratch, tt). The
+shares add up to the simulated shift within 2 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
-     - worst of 30 seeds (tt)
-     - seeds over 20 mV
+     - change
+     - worst of 30 seeds (tt), seeds over 20 mV
+     - breakdown of the worst seed, shift at the operating point
    * - 1 (adopted)
-     - 49.4 mV, seed 6
-     - 11
+     - plan change C
+     - 49.4 mV (seed 6), 11
+     - +49.6 mV: PMOS sources +19.4 uA (+21.2 mV, ``vbp`` 6.7 mV low),
+       NMOS sinks -14.2 uA (+15.5 mV, ``vbn`` 5.6 mV low), sensor tails
+       -10.5 uA (+11.5 mV, ``vbt`` 2.2 mV low), input pair +1.7 mV
    * - 2
-     - 39.3 mV, seed 3
-     - 13
+     - the PMOS copies on ``vbq`` at L = 2 um with four times the width
+       (sixteen times the area), and the sink degeneration doubled to 0.4 V
+       in the core and in the ``vbn`` reference
+     - 39.0 mV (seed 10), 10
+     - -31.8 mV: PMOS sources -9.5 uA (-10.4 mV), NMOS sinks +14.3 uA
+       (-15.6 mV, ``vbn`` 9.6 mV high), sensor tails +7.1 uA (-7.8 mV)
    * - 3
-     - 79.5 mV, seed 6
-     - 29
+     - the PMOS copies on ``vbq`` at L = 2 um alone
+     - 44.5 mV (seed 10), 11
+     - -36.0 mV: PMOS sources -9.7 uA (-10.5 mV), NMOS sinks +18.2 uA
+       (-19.9 mV, ``vbn`` 7.5 mV high), sensor tails +7.0 uA (-7.7 mV)
 
-No per-device breakdown of the worst seed was simulated. The estimate from
-the kit's matching coefficients, with the sensitivities above, gives a sigma
-of about 8 mV from the references alone: the ``vbn`` reference (12 um by
-0.5 um, about 6.9 mV), the ``vbp`` reference (about 3.8 mV) and the copy from
-``vbq`` into the ``vbn`` reference (about 6.6 mV of family ratio). The row
-needs the references at L = 0.5 um with several times their area, which at
-the core's current density costs current that the supply row does not have,
-or a mirror whose ratio is set by its rppd degeneration. It stays open.
+Attempt 2 was rejected: the larger degeneration slowed the ``vbn``
+reference (t_gnd_ns 38.3 at ss_hot), left ``dc_gain`` at 60.3 dB and THD at
+-50.4 dBc at ss_hot. Attempt 3 kept every other row but left the count of
+failing seeds at 11 and the mean error at 19.5 mV, so it was not adopted.
+Every breakdown points to the two references that must match the
+L = 0.5 um core devices: the ``vbp`` reference (two source units, 15 um2)
+and the ``vbn`` reference (two sink units, 6 um2), each worth 10 to 20 mV
+in the worst seed. At the core's current density their area grows only with
+their current, and four times the area would cost about 0.3 mA that the
+supply row does not have. The row stays open until the references' ratio is
+set by something other than their gate area, for example a mirror whose
+ratio is set by its rppd degeneration at a supply cost the budget allows.
