@@ -22,6 +22,8 @@ xdut  vdd 0 iref vcm inp inn outp outn wakefd
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1k 1g
 let acl = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let acl_db = db(acl)
@@ -33,5 +35,6 @@ let bw_mhz = f3 / 1e6
 let peaking_db = peak_db - a0_db
 print bw_mhz
 print peaking_db
+wrdata closedloop.txt acl_db
 .endc
 .end

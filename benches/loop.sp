@@ -31,6 +31,8 @@ ipn   0     coren dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * differential: antiphase voltage, then antiphase current
 alter vpp acmag=1
@@ -57,6 +59,7 @@ let pm_dm_deg = 180 + ph_dm
 let fc_dm_mhz = fc_dm / 1e6
 print pm_dm_deg
 print fc_dm_mhz
+wrdata loop_dm.txt tdm_db tdm_ph
 
 * common mode: in-phase voltage, then in-phase current
 alter ipp acmag=0
@@ -85,5 +88,6 @@ let pm_cm_deg = 180 + ph_cm
 let fc_cm_mhz = fc_cm / 1e6
 print pm_cm_deg
 print fc_cm_mhz
+wrdata loop_cm.txt tcm_db tcm_ph
 .endc
 .end
