@@ -6,14 +6,15 @@ SIGNOFF ?= signoff
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools gds plots plots-record rules sim test check crossings mismatch rc rc-record
+.PHONY: all tools gds model plots plots-record rules sim test check crossings mismatch rc rc-record
 
-all: tools gds
+all: tools gds model
 
 tools:
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff not found"; exit 1; }
 	@command -v klayout >/dev/null || { echo "klayout not found"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "openvaf not found"; exit 1; }
 	@$(PYTHON) -c "import numpy" || { echo "numpy not found for $(PYTHON)"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" || { echo "klayout module not found for $(PYTHON)"; exit 1; }
 
@@ -30,6 +31,20 @@ build/gds/ota.gds: layout/ota.py cells/ota.sp
 # LU.b and the wide-line spacing rules on the drawn layout
 rules: build/gds/ota.gds
 	$(PYTHON) layout/rules.py build/gds/ota.gds
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+model: build/model/wakefd.osdi
+
+build/model/wakefd.osdi: model/wakefd.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
 
 sim: all
 	$(SIGNOFF) sim signoff/wakefd.toml settle --corner tt

@@ -22,6 +22,8 @@ xdut  vdd 0 iref vcm inp inn outp outn wakefd
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let err_mv = 0
 let err_at_cm = 0
 let err_at_vod = 0
@@ -31,6 +33,8 @@ foreach cm 0.9 1.2 1.5
   let vod = v(outp) - v(outn)
   let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
   let inside = abs(vod) le 0.8
+  set record = cmerr_{$cm}.txt
+  wrdata $record vod vocm
   let worst = vecmax(abs(vocm) * inside) * 1000
   let low = vecmin(vod)
   let high = vecmax(vod)

@@ -25,22 +25,29 @@ xcln  outn  0     cap_cmim  w=36.4u l=36.4u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * null the output, then small signal at that point
 dc vid -20m 20m 0.1m
 let vod = v(outp) - v(outn)
 meas dc vnull_coarse when vod=0
+wrdata openloop_dc.txt v(outp) v(outn)
 let lo = vnull_coarse - 0.2m
 let hi = vnull_coarse + 0.2m
 dc vid $&lo $&hi 1u
 let vod = v(outp) - v(outn)
 meas dc vnull when vod=0
+wrdata openloop_null.txt vod i(vsup) v(iref)
 let offset_mv = vnull * 1000
 print offset_mv
 alter vid dc = $&vnull
 ac dec 10 1 1g
 let gain = (v(outp) - v(outn)) / (v(sump) - v(sumn))
 let gdb = db(gain)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata openloop_ac.txt gain_re gain_im
 meas ac adm_db find gdb at=10
 meas ac ugf when gdb=0
 .endc

@@ -84,6 +84,9 @@ def main():
     parser.add_argument("--differential", type=float, default=0.02,
                         help="largest |outp - outn| over the last 10%% of each "
                         "window (V), default 0.02")
+    parser.add_argument("--no-lines", action="store_true",
+                        help="the netlist has no bias lines (a macromodel): read no "
+                        "v(xdut.LINE) columns and print no line figures")
     parser.add_argument("--held", type=float, default=0.05,
                         help="largest distance of either output from its rail "
                         "over the last 10%% of each hold (V), default 0.05")
@@ -93,11 +96,14 @@ def main():
         if not getattr(args, option) > 0:
             waveform.fail(f"--{option.replace('_', '-')} must be positive")
     gains = weights(args.weight)
+    lines = [] if args.no_lines else LINES
+    if args.no_lines and gains:
+        waveform.fail("--weight needs the bias lines, which --no-lines leaves out")
 
     # columns by name
-    names, data = waveform.read(args.file, 1 + len(SIGNALS) + len(LINES))
+    names, data = waveform.read(args.file, 1 + len(SIGNALS) + len(lines))
     columns = waveform.locate(args.file, names,
-                              ["time"] + SIGNALS + [line_column(line) for line in LINES])
+                              ["time"] + SIGNALS + [line_column(line) for line in lines])
     lowered = [name.lower() for name in names]
     present = [name for name in CASCODES if name in lowered]
     if len(present) == 1:
@@ -111,7 +117,7 @@ def main():
     vcm = data[:, columns["v(vcm)"]]
     vdd = data[:, columns["v(vdd)"]]
     cm = 0.5 * (outp + outn)
-    bias = {line: data[:, columns[line_column(line)]] for line in LINES}
+    bias = {line: data[:, columns[line_column(line)]] for line in lines}
     cascode = data[:, [columns[name] for name in CASCODES]] if present else None
 
     # holds and windows
@@ -177,7 +183,7 @@ def main():
             probe = np.interp(release[side] + args.probe, time[inside], voltage[inside])
             deviations[line, side] = probe - final
             figures.append((f"{line}_kick_{side}_mv", kick * 1e3))
-    for line in LINES:
+    for line in lines:
         for side in windows:
             figures.append((f"dev_{line}_{side}_mv", deviations[line, side] * 1e3))
 

@@ -32,7 +32,7 @@ def resolve(path):
     return path
 
 
-def read(path, need):
+def read(path, need, scale=("time",)):
     path = resolve(path)
     try:
         with open(path) as handle:
@@ -46,8 +46,9 @@ def read(path, need):
 
     # header
     names = rows[0][1].split()
-    if names[0].lower() != "time":
-        fail(f"{path}: header must start with 'time', found '{names[0]}'")
+    if names[0].lower() not in scale:
+        allowed = " or ".join(f"'{name}'" for name in scale)
+        fail(f"{path}: header must start with {allowed}, found '{names[0]}'")
     if len(names) < need:
         fail(f"{path}: {len(names)} columns, this script needs at least {need}")
     if len(rows) == 1:
@@ -79,7 +80,7 @@ def read(path, need):
 
     step = np.diff(data[:, 0])
     if (step <= 0).any():
-        fail(f"{path}:{rows[np.argmax(step <= 0) + 2][0]}: time does not increase")
+        fail(f"{path}:{rows[np.argmax(step <= 0) + 2][0]}: {names[0]} does not increase")
     return names, data
 
 
