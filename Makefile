@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools gds model plots plots-record rules sim test check crossings mismatch rc rc-record
+.PHONY: all tools gds model plots plots-record rules sim test check crossings mismatch rc rc-record records
 
 all: tools gds model
 
@@ -241,3 +241,21 @@ build/plots/%.status:
 	@echo "== $(SIGNOFF) sim $(PLOTS_CONFIG) $(*D) --corner $(*F)"
 	@$(SIGNOFF) sim $(PLOTS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 \
 	  --out build/plots/$* >build/plots/$*.log 2>&1; echo $$? >$@
+
+# ---------------------------------------------------------------------------
+# Model records
+# ---------------------------------------------------------------------------
+# model/records.py runs the THD, spectrum and cmerr decks on the model with
+# the card that the model bench fits at tt, and writes doc/records. It writes
+# each record even when the model bench or a deck fails, and then exits
+# non-zero.
+
+RECORDS_MODEL   := build/records/model/tt
+RECORDS_COMMAND := $(SIGNOFF) sim signoff/wakefd.toml model --corner tt --samples 0 -j 1 --out $(RECORDS_MODEL)
+
+records: all
+	@rm -rf build/records && mkdir -p $(dir $(RECORDS_MODEL))
+	@echo "== $(RECORDS_COMMAND)"
+	@$(RECORDS_COMMAND) >$(RECORDS_MODEL).log 2>&1; echo $$? >$(RECORDS_MODEL).status
+	$(PYTHON) model/records.py $(RECORDS_MODEL)/spec/model/tt --command "$(RECORDS_COMMAND)" \
+	  --status $(RECORDS_MODEL).status --work build/records --out doc/records

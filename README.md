@@ -190,6 +190,7 @@ the klayout module are required as well.
 | `make crossings` | runs the benches named in the Makefile's `CROSSING_BENCHES` at each crossing corner with `signoff sim` and writes `doc/crossings.txt` |
 | `make mismatch` | runs `openloop` over the 30 fixed mismatch seeds at tt with `signoff sim` and writes `doc/mismatch.txt` |
 | `make rc` | runs `openloop`, `cmerr`, `loop` and `supply` at tt and ss_hot on `ota` extracted with wire resistance and writes `doc/rc.txt`; `settle` does not finish there within signoff's 30 minutes for a run |
+| `make records` | fits the model at tt with the bench `model`, then runs the THD, spectrum and common-mode error decks on it with `model/records.py` and writes `doc/records/` |
 
 The crossing corners (ff_hot, ss_hot_3v6, ss_cold_bcs and ff_cold_wcs) and
 the open-loop gain row under mismatch are declared in `crossings/crossings.toml`,
