@@ -203,7 +203,7 @@ build/rc/%.status:
 
 PLOTS_CONFIG  := records/records.toml
 PLOT_CORNERS  := tt ss_hot ss_cold ff_cold
-PLOT_BENCHES  := loop closedloop thd step noise
+PLOT_BENCHES  := loop closedloop thd step noise model
 PLOT_RUNS     := $(foreach corner,$(PLOT_CORNERS),build/plots/settle/$(corner).status) \
                  $(foreach bench,$(PLOT_BENCHES),build/plots/$(bench)/tt.status)
 
@@ -222,7 +222,9 @@ plots-record: $(PLOT_RUNS)
 	  echo "Each run gives its command and signoff's output as printed. FAILED means"; \
 	  echo "that signoff sim exited non-zero, as it does when a row is missed, and the"; \
 	  echo "row lines then say which. Each settle run adds a run at vdd=3.6 for the row"; \
-	  echo "cm_settle_vdd_ss_3v6, which no plot uses."; \
+	  echo "cm_settle_vdd_ss_3v6, which no plot uses. The model run fits the"; \
+	  echo "Verilog-A model at tt, and its cmerr runs on the transistors and on the"; \
+	  echo "model give the plot of common-mode error against swing."; \
 	  for file in $(PLOT_RUNS); do \
 	    run=$${file%.status}; \
 	    corner=$$(basename $$run); \

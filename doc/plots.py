@@ -49,11 +49,23 @@ class Run:
 
     # "ss_hot (3 V, 125 C)" from the deck's title line
     def conditions(self):
+        if (self.folder / "command.log").is_file():
+            return self.header_conditions()
         title = self.path("run.sp").read_text().splitlines()[0]
         match = re.match(r"^\* run at (\w+), ([\d.]+ V), (-?[\d.]+ C)", title)
         if not match:
             waveform.fail(f"{self.folder / 'run.sp'}: title line '{title}' names no corner")
         return f"{self.corner} ({match[2]}, {match[3]})"
+
+    # a command bench writes no deck of its own, only the corner's header
+    def header_conditions(self):
+        path = self.path("header.spice")
+        text = path.read_text()
+        vdd = re.search(rf"^\.param\s+vdd\s*=\s*({waveform.NUMBER})\s*$", text, re.M | re.I)
+        temp = re.search(rf"^\.temp\s+({waveform.NUMBER})\s*$", text, re.M | re.I)
+        if not vdd or not temp:
+            waveform.fail(f"{path}: no '.param vdd=' or '.temp' line")
+        return f"{self.corner} ({float(vdd[1]):g} V, {float(temp[1]):g} C)"
 
     # which cells the run simulated as extracted
     def netlist(self):
@@ -78,7 +90,7 @@ class Run:
     # name = number lines of the deck and of its post script
     def figures(self):
         found = {}
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             path = self.folder / name
             if path.is_file():
                 for line in path.read_text().splitlines():
@@ -93,11 +105,11 @@ class Run:
             waveform.fail(f"{self.bench} at {self.corner} printed no {name}")
         return found[name]
 
-    # wrdata columns by header name, against time or against frequency
+    # wrdata columns by header name, against time, a dc sweep or frequency
     def columns(self, name, wanted):
         path = str(self.path(name))
-        if wanted[0] == "time":
-            names, data = waveform.read(path, len(wanted))
+        if wanted[0] in ("time", "v-sweep"):
+            names, data = waveform.read(path, len(wanted), scale=(wanted[0],))
         else:
             names, data = sweep(path)
         found = waveform.locate(path, names, wanted)
@@ -136,6 +148,36 @@ def post_options(bench, config=CONFIG):
     if "include" in table:
         return post_options(bench, ROOT / table["include"])
     waveform.fail(f"no bench {bench} in {CONFIG} or its includes")
+
+
+# the max of a spec row in the configuration or its includes
+def spec_limit(row, config=CONFIG):
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table.get("spec", []):
+        if entry.get("name") == row:
+            if "max" not in entry:
+                waveform.fail(f"row {row} in {config} has no max")
+            return float(entry["max"]), entry.get("unit", "")
+    if "include" in table:
+        return spec_limit(row, ROOT / table["include"])
+    waveform.fail(f"no row {row} in {CONFIG} or its includes")
+
+
+# name = value pairs of the one-line card of the fitted model
+def model_card(path):
+    cards = [line.split() for line in path.read_text().splitlines()
+             if line.lower().split()[:2] == [".model", "wakefd_fit"]]
+    words = cards[0] if len(cards) == 1 else []
+    if len(words) < 4:
+        waveform.fail(f"{path}: expected exactly one line '.model wakefd_fit TYPE name=value ...'")
+    values = {}
+    for word in words[3:]:
+        name, _, value = word.partition("=")
+        if not re.fullmatch(waveform.NUMBER, value):
+            waveform.fail(f"{path}: cannot read '{word}' as name=number")
+        values[name.lower()] = float(value)
+    return values
 
 
 def caption(figure, text):
@@ -359,6 +401,73 @@ def step_response(runs, out):
     save(figure, out, "step_response.png")
 
 
+# ---------------------------------------------------------------------------
+# Common-mode error against swing
+# ---------------------------------------------------------------------------
+
+SOURCE_CMS = {"0.9": "tab:blue", "1.2": "tab:orange", "1.5": "tab:green"}
+FIT_CM = "1.2"
+FIT_SWING = 0.8
+
+
+def cm_error_swing(runs, out):
+    run = Run(runs, "model", "tt")
+    limit, unit = spec_limit("cm_error")
+    if unit != "mV":
+        waveform.fail(f"row cm_error is in '{unit}', expected mV")
+    fitted = model_card(run.path("wakefd_fit.model"))
+    for name in ("e0", "k2"):
+        if name not in fitted:
+            waveform.fail(f"{run.folder / 'wakefd_fit.model'} sets no {name}")
+    e0, k2 = fitted["e0"], fitted["k2"]
+    residual = run.figure("swing_fit_mv")
+
+    # model_swing is simulated before the swing term is fitted
+    deck = run.path("model_swing/run.sp")
+    before = model_card(deck)
+    if before.get("e0", 0.0) != 0 or before.get("k2", 0.0) != 0:
+        waveform.fail(f"{deck}: the model card sets e0 or k2, expected neither")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    span = 1.25 * limit
+    for cm, colour in SOURCE_CMS.items():
+        _, vod, vocm = run.columns(f"transistor_swing/cmerr_{cm}.txt", ["v-sweep", "vod", "vocm"])
+        inside = np.abs(vod) <= FIT_SWING
+        if inside.sum() < 10:
+            waveform.fail(f"transistor_swing/cmerr_{cm}.txt: fewer than 10 points "
+                          f"within {FIT_SWING:g} V")
+        worst = np.abs(vocm[inside]).max() * 1e3
+        span = max(span, 1.1e3 * np.abs(vocm).max())
+        axis.plot(vod, vocm * 1e3, "o", color=colour, markersize=2,
+                  label=f"transistors, source common mode {cm} V, "
+                        f"largest {worst:.2f} mV within ±{FIT_SWING:g} V")
+
+    _, vod, vocm = run.columns(f"model_swing/cmerr_{FIT_CM}.txt", ["v-sweep", "vod", "vocm"])
+    inside = np.abs(vod) <= FIT_SWING
+    axis.plot(vod, vocm * 1e3, color=SOURCE_CMS[FIT_CM], linestyle="--",
+              label=f"model at {FIT_CM} V without the swing term")
+    axis.plot(vod[inside], (vocm[inside] + e0 + k2 * vod[inside] ** 2) * 1e3,
+              color=SOURCE_CMS[FIT_CM], label=f"model at {FIT_CM} V plus the swing term")
+    swing = np.linspace(-FIT_SWING, FIT_SWING, 161)
+    axis.plot(swing, (e0 + k2 * swing ** 2) * 1e3, color="0.2", linestyle=":",
+              label=f"swing term e0 + k2 vod², e0 {e0 * 1e3:.2f} mV, k2 {k2 * 1e3:.2f} mV/V², "
+                    f"rms residual {residual:.2f} mV")
+    for sign in (-1, 1):
+        axis.axhline(sign * limit, color="tab:red", linestyle="--", linewidth=0.8,
+                     label=f"±{limit:g} mV limit" if sign > 0 else None)
+        axis.axvline(sign * FIT_SWING, color="0.5", linewidth=0.6)
+    axis.set_xlim(-1, 1)
+    axis.set_ylim(-span, span)
+    axis.set_xlabel("differential output vod = outp - outn (V)")
+    axis.set_ylabel("output common-mode error (mV)")
+    axis.legend(loc="lower center")
+    figure.suptitle("Output common-mode error against differential output swing")
+    caption(figure, f"bench model at {run.conditions()}; {run.netlist()} / fitted model; "
+                    f"100 ohm per side; fit and limit within |vod| <= {FIT_SWING:g} V (grey lines)")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, out, "cm_error_swing.png")
+
+
 def main():
     parser = waveform.Parser(description="Draws the datasheet curves from the runs "
                              "of make plots.")
@@ -376,6 +485,7 @@ def main():
     closed_loop(runs, out)
     thd_spectrum(runs, out)
     step_response(runs, out)
+    cm_error_swing(runs, out)
 
 
 if __name__ == "__main__":
