@@ -1,4 +1,4 @@
-* slew.sp: large differential steps and common-mode overload recovery
+* slew.sp: large differential steps and common-mode kicks
 .include ../cells/wakefd.sp
 
 * supply, reference and common-mode pin
@@ -17,11 +17,11 @@ rsn   sn    inn   100
 
 xdut  vdd 0 iref vcm inp inn outp outn wakefd
 
-* common-mode overloads of 1 mA a side, more than the feedback can return:
-* both outputs pulled down from 420 ns to 620 ns and pushed up from 820 ns
-* to 1020 ns, each released within 0.1 ns
-ikp   outp  0     pwl(0 0 420n 0 420.1n 1m 620n 1m 620.1n 0 820n 0 820.1n -1m 1020n -1m 1020.1n 0)
-ikn   outn  0     pwl(0 0 420n 0 420.1n 1m 620n 1m 620.1n 0 820n 0 820.1n -1m 1020n -1m 1020.1n 0)
+* common-mode kicks of 1.5 mA a side for 3 ns, which drive the loop to its
+* current limit without holding an output at a rail: both outputs pulled
+* down at 520 ns and pushed up at 720 ns
+ikp   outp  0     pwl(0 0 520n 0 520.1n 1.5m 523n 1.5m 523.1n 0 720n 0 720.1n -1.5m 723n -1.5m 723.1n 0)
+ikn   outn  0     pwl(0 0 520n 0 520.1n 1.5m 523n 1.5m 523.1n 0 720n 0 720.1n -1.5m 723n -1.5m 723.1n 0)
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vcm)
@@ -30,7 +30,7 @@ ikn   outn  0     pwl(0 0 420n 0 420.1n 1m 620n 1m 620.1n 0 820n 0 820.1n -1m 10
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1220n 0 0.1n
+tran 0.1n 920n 0 0.1n
 wrdata slew.txt v(outp) v(outn) v(vcm)
 .endc
 .end

@@ -389,3 +389,64 @@ met, on the capacitance-only extraction that the sign-off simulates
        in the wakefd rc record (``make rc``)
 
 The drawn cell grew from 37136 um2 to 49251 um2 with these fixes.
+
+10. Model agreement on common-mode settling
+===========================================
+
+The macromodel's common-mode loop is a tanh-limited transconductance with
+one pole, fitted to the loop's crossover and margin and to the recovery from
+short common-mode kicks. On the settle bench at tt it recovers faster than
+the extracted transistors from both rails, so ``model_agreement`` misses.
+Each attempt below was run with the model bench at tt (``signoff sim``,
+extracted ``ota``, transistor times 22.58 ns from ground and 25.98 ns from
+VDD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - how the common-mode current limits were fitted
+     - model t_gnd_ns / t_vdd_ns
+     - settle_err_pct
+   * - 1
+     - to the 20 to 80% recovery from 3 ns kicks of 1.5 mA a side, which
+       drive the loop to its limit without holding an output at a rail
+     - 17.99 / 16.25
+     - 37.5
+   * - 2
+     - to the recovery from a steady overload of 0.5 mA a side, which the
+       loop can still return
+     - 17.69 / 16.98
+     - 34.7
+   * - 3
+     - as attempt 1, with a bias-line block added: a state built up while
+       the loop is at its limit, taking ilow from each output after a hold
+       at ground and giving ihigh after a hold at VDD, decaying with its own
+       time constant, and the output compliance fitted to the levels that
+       overloads of 1 mA a side hold (0.154 V and 3.098 V)
+     - no figure
+     - the fit did not converge: the line currents fell to zero within
+       three rounds while the compliance was still far off, and the fourth
+       round's slew run did not finish within 5 minutes
+
+Cause. The model's kick recoveries match the transistors within 2%, and so
+do its loop crossover and margin, but the transistors are slower after a
+hold at a rail. After a 200 ns overload of 1 mA a side the extracted
+``ota`` is still 183 mV below its final common mode 10 ns after the
+release and overshoots by 8.4 mV at 30 ns, where the model is at 51 mV and
+has no overshoot (``slew`` on both, tt, scratch). The settle bench shows why:
+each release from a hold kicks ``vbn`` (+50 mV) and ``vbnc`` (+241 mV) from
+ground, and ``vbp`` (-68 mV) and ``vbpc`` (-121 mV) from VDD, and the
+kicked lines take current from the loop until their references recover.
+The macromodel of the specification has no bias lines, and short kicks and
+partial overloads do not kick them. Attempt 1 is kept, because its fit is
+best conditioned and its parameters all come from block benches; attempt 2
+gave the best figure. The model as kept has attempt 1's fit and attempt 3's
+output compliance, with the current an output keeps past its swing limits
+set to the mean of the two common-mode current limits. It gives 17.00 ns and
+15.66 ns against the same transistor times, 39.7% (model bench, tt).
+
+Fix. None found. ``model_agreement`` stays pending with these three
+attempts. A bias-line block fitted to a bench that holds the outputs at the
+rails through switches, as the settle bench does, is the next step; the
+compliance of the outputs would then no longer set the held level.

@@ -180,7 +180,7 @@ def slew(label, parameters=None):
     cm = 0.5 * (outp + outn)
     vod = outp - outn
     steps = {"dm_up": (vod, 20e-9, 220e-9), "dm_down": (vod, 220e-9, 420e-9),
-             "cm_up": (cm, 620.1e-9, 820e-9), "cm_down": (cm, 1020.1e-9, 1220e-9)}
+             "cm_up": (cm, 523.1e-9, 720e-9), "cm_down": (cm, 723.1e-9, 920e-9)}
     result = {}
     for name, (signal, start, stop) in steps.items():
         try:
@@ -189,9 +189,6 @@ def slew(label, parameters=None):
             fail(f"{label}: {name}: {error}")
         result[name] = duration
         result[name + "_size"] = final - initial
-    for name, stop in (("held_low", 620e-9), ("held_high", 1020e-9)):
-        held = (time >= stop - 20e-9) & (time <= stop)
-        result[name] = cm[held].mean()
     for name in ("dm_up", "dm_down"):
         if abs(abs(result[name + "_size"]) - 1.6) > 0.16:
             fail(f"{label}: {name} is a step of {result[name + '_size']:.4g} V, "
@@ -279,12 +276,15 @@ def main():
         "icmdn": abs(target_slew["cm_down_size"]) * 0.6 / target_slew["cm_down"] * load,
         "fpcm": fit.pole_for_margin(target_loop["fc_cm_mhz"] * 1e6, 1e12, 90.0,
                                     target_loop["pm_cm_deg"]),
-        "e0": 0.0, "k2": 0.0, "ibal": 0.7e-3}
+        "e0": 0.0, "k2": 0.0}
+
+    # the current an output keeps past its swing limits is not measured; the
+    # mean of the loop's two current limits stands for it
+    parameters["ibal"] = 0.5 * (parameters["icmup"] + parameters["icmdn"])
     parameters.update(static_parameters(first["folder"]))
 
     # calibration on the same benches
     secant = fit.Secant()
-    rising = fit.Secant(slope=1.0)
     for iteration in range(1, ITERATIONS + 1):
         model_open = openloop("model_openloop", parameters)
         model_loop = loop("model_loop", parameters)
@@ -298,8 +298,7 @@ def main():
             "cm_up": misfit(target_slew["cm_up"], model_slew["cm_up"]),
             "cm_down": misfit(target_slew["cm_down"], model_slew["cm_down"]),
             "dm": misfit(target_slew["dm_up"] + target_slew["dm_down"],
-                         model_slew["dm_up"] + model_slew["dm_down"]),
-            "held_low": misfit(target_slew["held_low"], model_slew["held_low"])}
+                         model_slew["dm_up"] + model_slew["dm_down"])}
         margin = model_loop["pm_cm_deg"] - target_loop["pm_cm_deg"]
         print(f"fit {iteration}: " + " ".join(f"{name} {value:+.3%}" for name, value in errors.items())
               + f" pm_cm {margin:+.2f} deg", file=sys.stderr)
@@ -325,7 +324,7 @@ def main():
         for name, error in (("icmup", errors["cm_up"]), ("icmdn", errors["cm_down"]),
                             ("islew", errors["dm"])):
             parameters[name] = secant.step(name, parameters[name], error)
-        parameters["ibal"] = rising.step("ibal", parameters["ibal"], errors["held_low"])
+        parameters["ibal"] = 0.5 * (parameters["icmup"] + parameters["icmdn"])
 
     # common-mode error beyond the model's own
     vod_m, vocm_m = swing("model_swing", parameters)
@@ -354,6 +353,7 @@ def main():
         ("icmdn_ma", parameters["icmdn"] * 1e3), ("fpcm_mhz", parameters["fpcm"] * 1e-6),
         ("e0_mv", e0 * 1e3), ("k2_mv_per_v2", k2 * 1e3), ("swing_fit_mv", residual * 1e3),
         ("ibal_ma", parameters["ibal"] * 1e3), ("vomax_v", parameters["vomax"]), ("vomin_v", parameters["vomin"]),
+
         ("idd_ma", parameters["idd"] * 1e3), ("riref_kohm", parameters["riref"] * 1e-3)])
 
 

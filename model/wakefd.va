@@ -34,7 +34,7 @@ module wakefd_amp(vdd, vss, iref, vcm, sump, sumn, outp, outn, senp, senn);
     parameter real vomax = 3.0     from (-inf:inf); // highest output level (V)
     parameter real vomin = 0.3     from (-inf:inf); // lowest output level (V)
     parameter real vedge = 0.05    from (0:inf);   // softness of the swing limits (V)
-    parameter real ibal  = 0.7e-3  from [0:inf);   // standing current of each output branch (A)
+    parameter real ibal  = 0.7e-3  from [0:inf);   // current an output takes past its swing limits (A)
     parameter real idd   = 5e-3    from [0:inf);   // supply current (A)
     parameter real riref = 50e3    from (0:inf);   // reference pin resistance to vss (Ohm)
 
