@@ -87,7 +87,7 @@ subcircuit.
      - placed among the CMFB tails in the drawn core
    * - ``iref``
      - input
-     - 20 uA into the pin, pin at about 1.1 V
+     - 20 uA into the pin, pin at 1.14 V (model bench, tt)
      - from a current source to ``vdd``; the benches add 10 MOhm in parallel
    * - ``vcm``
      - input
@@ -139,4 +139,498 @@ devices follow the MOS corner.
      - 3.6 V
      - -40 C
 
-@@TABLES@@
+5. Electrical characteristics
+=============================
+
+The figures below come from one ``signoff run signoff/wakefd.toml`` of this
+revision at the four corners (in the tables, "sign-off run"). Every row
+simulates the drawn ``ota`` as extracted from its layout (capacitance only)
+with ``bias`` and ``fbnet`` as schematics with junction areas and estimated
+wire loads, and is marked "extracted" for that reason. signoff itself prints
+these rows as met or missed "on the schematic", because the deck still holds
+schematic blocks. Minimum and maximum are taken over the four corners; typical
+is tt. The model rows come from the model bench run alone at each corner
+(``signoff sim signoff/wakefd.toml model --corner C``, "model bench runs").
+
+5.1 Specification rows
+----------------------
+
+The binding rows and the main function on transistors are given first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 11 22
+
+   * - row (figure)
+     - limit
+     - min
+     - typ
+     - max
+     - netlist
+     - status
+   * - function_tt, closed-loop gain (``gain.gain``)
+     - 1.96 to 2.04 V/V
+     -
+     - 1.981
+     -
+     - extracted
+     - met (tt only)
+   * - function, closed-loop gain (``gain.gain``)
+     - 1.96 to 2.04 V/V
+     - 1.976 (ss_hot)
+     - 1.981
+     - 1.984 (ss_cold)
+     - extracted
+     - met
+   * - dc_gain, open-loop gain (``openloop.adm_db``)
+     - at least 60 dB
+     - 61.1 (ss_hot)
+     - 65.1
+     - 66.1 (ff_cold)
+     - extracted
+     - met
+   * - pm_dm, differential loop margin (``loop.pm_dm_deg``)
+     - at least 60 deg
+     - 87.7 (ff_cold)
+     - 88.1
+     - 88.4 (ss_hot)
+     - extracted
+     - met
+   * - pm_cm, common-mode loop margin (``loop.pm_cm_deg``)
+     - at least 45 deg
+     - 86.2 (ff_cold)
+     - 87.3
+     - 89.7 (ss_cold)
+     - extracted
+     - met
+   * - cm_settle_gnd, common mode within 10 mV after release from ground
+       (``settle.t_gnd_ns``)
+     - at most 20 ns
+     - 18.9 (ff_cold)
+     - 22.6
+     - 27.7 (ss_hot)
+     - extracted
+     - missed, pending
+   * - cm_settle_vdd, common mode within 10 mV after release from VDD
+       (``settle.t_vdd_ns``)
+     - at most 20 ns
+     - 26.0 (tt)
+     - 26.0
+     - 35.9 (ss_hot)
+     - extracted
+     - missed, pending
+   * - cm_error, output common-mode error over source common mode 0.9 to
+       1.5 V at 1.6 Vpp (``cmerr.err_mv``)
+     - at most 20 mV
+     - 5.2 (ss_hot)
+     - 6.9
+     - 8.6 (ff_cold)
+     - extracted
+     - met
+   * - cm_error_mismatch, the same over 30 fixed seeds at tt
+     - at most 20 mV
+     - 2.6
+     - mean 18.5
+     - 51.6 (seed 6)
+     - extracted
+     - missed, pending; 12 of 30 seeds over 20 mV
+   * - bandwidth, closed-loop -3 dB (``closedloop.bw_mhz``)
+     - at least 15 MHz
+     - 22.0 (ss_hot)
+     - 28.8
+     - 35.5 (ff_cold)
+     - extracted
+     - met
+   * - supply_current, at tt (``supply.idd_ma``)
+     - at most 5 mA
+     -
+     - 4.94
+     -
+     - extracted
+     - met (tt only)
+   * - powerup, settled within 10 mV from a 1 us supply ramp
+       (``powerup.t_up_us``)
+     - at most 2 us
+     - 0.99 (ss_cold)
+     - 0.99
+     - 1.02 (ss_hot)
+     - extracted
+     - met
+   * - model_agreement, larger relative difference of the model's settling
+       times from the transistors' (``model.settle_err_pct``)
+     - at most 20%
+     - 39.7 (tt)
+     - 39.7
+     - 63.0 (ff_cold)
+     - model against extracted
+     - missed, pending
+
+5.2 Stretch rows
+----------------
+
+The stretch rows are printed by the sign-off and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 11 22
+
+   * - row (figure)
+     - limit
+     - min
+     - typ
+     - max
+     - netlist
+     - status
+   * - thd, 1 MHz tone at 1.6 Vpp differential (``thd.thd_dbc``)
+     - at most -60 dBc
+     - -93.9 (ff_cold)
+     - -86.1
+     - -63.9 (ss_hot)
+     - extracted
+     - met
+   * - cm_settle_gnd_fast, at tt
+     - at most 15 ns
+     -
+     - 22.6
+     -
+     - extracted
+     - missed
+   * - cm_settle_vdd_fast, at tt
+     - at most 15 ns
+     -
+     - 26.0
+     -
+     - extracted
+     - missed
+
+5.3 Project rows
+----------------
+
+The project adds three rows of its own to the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 11 22
+
+   * - row (figure)
+     - limit
+     - min
+     - typ
+     - max
+     - netlist
+     - status
+   * - cm_settle_vdd_ss_3v6, release from VDD at ss_hot and 3.6 V
+       (``settle.t_vdd_ns``)
+     - at most 20 ns
+     -
+     -
+     - 31.5
+     - extracted
+     - missed, pending
+   * - bias_loop_pm, margin of the ``vbt`` replica loop
+       (``biasloop.pm_vbt_deg``)
+     - at least 60 deg
+     - 65.9 (ff_cold)
+     - 68.0
+     - 70.2 (ss_hot)
+     - extracted
+     - met
+   * - model_dc_gain, the model's fitted open-loop gain (``model.adm_db``)
+     - at least 60 dB
+     - 61.2 (ss_hot)
+     - 65.1
+     - 66.3 (ff_cold)
+     - model
+     - met
+
+5.4 Rows still unmet
+--------------------
+
+Four rows of the specification and one project row are not met. Each is
+listed in the project's pending list with its best figure, and the attempts
+are recorded in wakefd design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - row
+     - best figure
+     - cause and attempts
+   * - cm_settle_gnd, cm_settle_vdd, cm_settle_vdd_ss_3v6
+     - 27.7, 35.9 and 31.5 ns at ss_hot
+     - each release from a rail kicks the ``vbn`` and ``vbp`` lines, and
+       their degenerated references return the charge in tens of ns; three
+       attempts of plan change C (wakefd design failures, section 5) and
+       the earlier line and bench attempts (sections 1 and 4)
+   * - cm_error_mismatch
+     - 51.6 mV (seed 6); 39.0 mV in an attempt rejected for gain and THD
+     - the ``vbp`` and ``vbn`` references of the L = 0.5 um current sources
+       are too small for the ratio of the PMOS and NMOS families; three
+       attempts with worst-seed breakdowns (section 8)
+   * - model_agreement
+     - 39.7% at tt, 63.0% at ff_cold; 34.7% at tt in attempt 2
+     - the model has no bias lines, so it settles from the rails as fast as
+       from short kicks; four attempts (section 10)
+
+6. Supply current and area
+==========================
+
+The amplifier draws 4.94 mA from a 3.3 V supply at tt with no signal
+(``supply``, sign-off run, extracted ``ota``). The model bench's fit of the
+supply current at the null point reads 4.92 mA at tt, 4.89 mA at ss_hot,
+4.87 mA at ss_cold and 4.96 mA at ff_cold (model bench runs, extracted
+``ota``).
+
+The area of the drawn ``ota`` is taken from ``signoff run
+signoff/ota.toml``, which judges the drawn cell alone. The bias and the
+feedback network are not drawn. Their area below is an estimate from the
+device areas in their netlists, with the drawn area taken as four times the
+gate area for MOS, three times the body for rppd and 1.3 times the plate for
+cap_cmim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - source
+   * - ``ota``, core and CMFB
+     - 49251 (214.3 um by 229.8 um)
+     - drawn, ``ota.area_um2``
+   * - ``bias``
+     - about 32000 (gate 1222, rppd 4285, cap_cmim 11300)
+     - estimate
+   * - ``fbnet`` with its 2 pF loads
+     - about 13000 (rppd 2314, cap_cmim 4637)
+     - estimate
+   * - wakefd
+     - about 94000
+     - estimate
+
+7. Curves
+=========
+
+The curves are drawn by ``doc/plots.py`` from the runs of ``make plots``,
+whose commands and printed figures are recorded in ``doc/plots/runs.txt``.
+Each figure names its bench, corner and netlist in its caption.
+
+.. figure:: plots/cm_recovery.png
+
+   Output common mode after release from ground and from VDD at the four
+   corners (``settle``, extracted ``ota``). The band is 10 mV about the
+   final level.
+
+.. figure:: plots/cm_error_swing.png
+
+   Output common-mode error against differential output swing at source
+   common mode 0.9, 1.2 and 1.5 V on the extracted transistors, with the
+   model's fitted error e0 + k2 vod^2 (model bench, tt).
+
+.. figure:: plots/loop_gain.png
+
+   Differential and common-mode loop gain (``loop``, tt, extracted
+   ``ota``).
+
+.. figure:: plots/closed_loop.png
+
+   Closed-loop differential response (``closedloop``, tt, extracted
+   ``ota``).
+
+.. figure:: plots/thd_spectrum.png
+
+   Spectrum of a 1 MHz tone at 1.6 Vpp differential (``thd``, tt, extracted
+   ``ota``).
+
+.. figure:: plots/step_response.png
+
+   Differential step of 0.8 V at the output (``step``, tt, extracted
+   ``ota``). The output reaches 1% of its final value in 52.5 ns and 0.1% in
+   278.9 ns on the rising step, 51.7 ns and 278.3 ns on the falling step.
+   The slow tail near 100 ns is the one of design review finding R7; no row
+   of the specification bounds it.
+
+.. figure:: plots/ota_layout.png
+
+   Layout of ``ota`` (``layout/ota.py``).
+
+8. Noise
+========
+
+The noise figures are an estimate from a small-signal ``.noise`` analysis of
+the closed-loop amplifier at its operating point (``noise``, tt, extracted
+``ota``, recorded in ``doc/plots/runs.txt``); no transient noise was run.
+The bench's source, reference and common-mode resistors are noiseless, so
+the figures are the amplifier's and its network's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - input-referred density at 100 kHz
+     - 79.1 nV/sqrt(Hz)
+   * - input-referred density at 1 MHz
+     - 63.1 nV/sqrt(Hz)
+   * - output noise, 1 kHz to 29 MHz (the closed-loop bandwidth at tt)
+     - 296.7 uV rms
+   * - the same referred to the input by the gain at 100 kHz
+     - 149.9 uV rms
+
+The kit's rppd noise was checked against 4kTR in the same run (ratio 1.000).
+
+9. Model
+========
+
+``model/wakefd.va`` is a Verilog-A macromodel of ``ota`` and ``bias``
+together for OpenVAF, with the ports of the top's amplifier part (``vdd``,
+``vss``, ``iref``, ``vcm``, ``sump``, ``sumn``, ``outp``, ``outn``,
+``senp``, ``senn``). ``model/top.sp`` places it with the schematic
+``fbnet``. The model bench fits every parameter at the corner to the
+``openloop`` (two loads), ``loop``, ``slew`` and ``cmerr`` benches on the
+transistors, then compares the ``settle`` bench on model and transistors.
+The fitted parameters at tt are listed below (model bench run, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - tt
+   * - gm
+     - input transconductance
+     - 1.98 mS
+   * - rout
+     - output resistance per side
+     - 0.905 MOhm
+   * - cout, cin
+     - output and input capacitance per side
+     - 0.297 pF, 0.534 pF
+   * - fp2
+     - second pole
+     - 814 MHz
+   * - islew
+     - largest differential output current
+     - 0.315 mA
+   * - gcm
+     - common-mode transconductance per side
+     - 0.939 mS
+   * - icmup, icmdn
+     - largest common-mode charging and discharging current per side
+     - 0.629 mA, 0.932 mA
+   * - fpcm
+     - pole of the common-mode path
+     - 1038 MHz
+   * - e0, k2
+     - common-mode error e0 + k2 vod^2 (rms residual 0.015 mV)
+     - -1.60 mV, -3.86 mV/V2
+   * - vomax, vomin
+     - output swing limits
+     - 2.42 V, 0.485 V
+   * - ibal
+     - current an output keeps past its limits
+     - 0.780 mA
+   * - idd, riref
+     - supply current, ``iref`` pin resistance
+     - 4.92 mA, 57.0 kOhm
+
+The fitted open-loop gain gm rout is 65.1 dB at tt, 61.2 dB at ss_hot,
+65.5 dB at ss_cold and 66.3 dB at ff_cold, within 0.2 dB of ``openloop`` on
+the transistors. The model settles from the rails faster than the
+transistors at every corner, because the holds kick the bias lines and the
+model has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors, from ground / VDD (ns)
+     - model, from ground / VDD (ns)
+     - settle_err_pct
+   * - tt
+     - 22.58 / 25.98
+     - 17.00 / 15.66
+     - 39.7
+   * - ss_hot
+     - 27.73 / 35.87
+     - 21.72 / 20.96
+     - 41.6
+   * - ss_cold
+     - 24.17 / 31.72
+     - 19.48 / 18.14
+     - 42.8
+   * - ff_cold
+     - 18.93 / 33.08
+     - 14.03 / 12.23
+     - 63.0
+
+``make records`` runs the longer sweeps on the model fitted at tt and
+records them, failures too, in ``doc/records/``: THD against output amplitude
+and frequency, a long spectrum at 1 MHz, and the common-mode error against
+swing at source common mode 0.9, 1.2 and 1.5 V. Each record names the corner
+and the run of its parameters.
+
+The table below gives the main figures of the records (``make records``,
+model fitted at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - figure
+   * - THD at 1 MHz against output amplitude
+     - -134.9 dBc at 0.2 Vpp, -101.5 at 0.8 Vpp, -69.4 at 1.6 Vpp, -41.5 at
+       2.4 Vpp
+   * - THD at 1.6 Vpp against frequency
+     - -71.9 dBc at 100 kHz, -69.4 at 1 MHz, -62.5 at 5 MHz, -47.2 at 10 MHz
+   * - long spectrum, 1 MHz at 1.6 Vpp
+     - THD -69.4 dBc, highest spur -70.0 dBc (third harmonic)
+   * - common-mode error within 0.8 V of swing
+     - -6.87 mV at source common mode 0.9 V, -5.80 mV at 1.2 V, -4.74 mV at
+       1.5 V
+
+The model's common-mode error follows the transistors' (6.90, 5.87 and
+4.86 mV on the extracted ``ota``, same model bench run), although e0 and k2
+are fitted at 1.2 V alone. Its THD at 1 MHz and 1.6 Vpp is 17 dB worse than
+the transistors' -86.1 dBc at tt (``thd``, sign-off run): the model's
+nonlinearity is its tanh limits, fitted to the slew and the kicks, so its THD
+records bound the model rather than the amplifier.
+
+10. Where the correction enters
+===============================
+
+The split CMFB injects each half's correction at one side's upper cascode
+node (``tp``, ``tn``), where the PMOS source meets the PMOS cascode, and not
+at the lower folding node. In this PMOS-input folded cascode the lower node
+sits near 0.35 V, below the reach of an NMOS sensor drain, whose source sits
+near ``vcm`` minus Vgs. The upper node is low in impedance, so the path has
+one fast pole and no diode, as in the reference paper's circuit, which
+applies its feedback to the cascode nodes (its section 2.3). A PMOS
+common-gate fold down to the lower node would cost 2 Ip more supply current
+and add a current source's noise to each side without gaining speed.
+
+11. What was not run
+====================
+
+The items below were not simulated or not checked, and no figure of this
+datasheet stands for them.
+
+- Wire resistance in the settling rows: ``settle`` on ``ota`` extracted
+  with resistance does not finish within signoff's 30 minutes a run. The
+  DC and loop rows with resistance are in the wakefd rc record
+  (``make rc``).
+- The bias and the feedback network are not drawn; their area is
+  estimated, and their wiring is represented by estimated wire loads.
+- Antenna and density rules of the kit's DRC deck were not run on ``ota``.
+- Noise in the time domain: ngspice devices are silent in transient, so the
+  noise is the ``.noise`` estimate of section 8 only.
+- Mismatch was run on ``cmerr`` (30 seeds, tt) and, outside CI, on
+  ``openloop`` (wakefd mismatch record); the other rows were not run under
+  mismatch.
+- The crossing corners (ff_hot, ss at 125 C and 3.6 V, ss_cold with best
+  passives, ff_cold with worst passives) are recorded by ``make crossings``
+  on the schematic ``ota`` from before the layout, not on the extracted
+  cell.
+- The model was compared with the transistors on the settling times only;
+  its THD and common-mode error records are not compared with transistor
+  runs beyond the ``cmerr`` fit and the ``thd`` bench at tt.

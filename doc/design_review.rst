@@ -296,7 +296,9 @@ stated.
      - differential step settling has a 97 ns tail
      - moderate
      - none required by a row
-     - datasheet curve, not made yet
+     - ``step`` (datasheet runs, extracted ``ota``, tt): 52.5 ns to 1% and
+       278.9 ns to 0.1% on the rising step; the curve is in the datasheet,
+       section 7
    * - R8
      - PMOS cascode at the edge of saturation at the high peak
      - moderate
@@ -537,3 +539,45 @@ the capacitance-only sign-off cannot see.
        degeneration 1.16 to 1.38 mV
      - ``make rc`` (wakefd rc record): ``cmerr`` 10.4 mV at tt and 8.2 mV
        at ss_hot with wire resistance, met; 6.9 mV and 5.2 mV without
+
+8. Model and faults
+===================
+
+The model and the last planted fault add the findings below. Each was
+worked on the model bench or the fault's run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and status
+   * - M1
+     - the model, fitted to short common-mode kicks, settles from the rails
+       in 17.0 and 15.7 ns where the extracted transistors take 22.6 and
+       26.0 ns, because the holds kick the bias lines and the model has
+       none
+     - serious
+     - none found in four attempts (wakefd design failures, section 10)
+     - ``model_agreement``: 39.7% at tt, open
+   * - M2
+     - a bias-ratio slip (the ``ncr`` diode's degeneration at 7 um instead
+       of 70 um) drops the sinks out of saturation, and the gain falls
+       while every settling and loop row still reads near its value
+     - serious
+     - the model's open-loop gain is fitted at each corner, and the project
+       row ``model_dc_gain`` holds it to 60 dB
+     - the fault ``bias_ratio``: ``openloop.adm_db`` 48.0 dB at tt (65.1
+       without), caught by ``model_dc_gain``
+   * - M3
+     - a fit that fails or a deck that does not run would leave the model's
+       rows without a figure
+     - moderate
+     - the model bench exits non-zero on any ngspice error and on any fit
+       that fails or does not converge within eight rounds
+     - ``model_agreement`` and ``model_dc_gain`` read "not measured" and
+       fail; pytest cases on synthetic responses with known parameters
+

@@ -428,6 +428,20 @@ VDD).
      - the fit did not converge: the line currents fell to zero within
        three rounds while the compliance was still far off, and the fourth
        round's slew run did not finish within 5 minutes
+   * - 4
+     - as attempt 1, with the bias-line offsets taken from the transistors:
+       the sum of each line's move times its sensitivity after the slew
+       bench's held overloads of 1 mA a side, as one decaying exponential a
+       side, added to the model's common-mode error while the loop is at its
+       limit and decaying after
+     - no figure
+     - the offsets peak at -96 mV and +171 mV 3 ns after the releases and
+       overshoot to +8 mV and -15 mV near 25 ns, so one exponential fitted
+       from the peak starts at -321 mV and +837 mV (time constants 4.3 ns
+       and 3.6 ns); the model's kick recoveries then missed by 17% and 38%
+       after three rounds and its differential step fell to 1.44 V, so the
+       fit stopped. A sum of two exponentials fitted the same offsets only
+       with cancelling terms of several volts.
 
 Cause. The model's kick recoveries match the transistors within 2%, and so
 do its loop crossover and margin, but the transistors are slower after a
@@ -439,14 +453,16 @@ each release from a hold kicks ``vbn`` (+50 mV) and ``vbnc`` (+241 mV) from
 ground, and ``vbp`` (-68 mV) and ``vbpc`` (-121 mV) from VDD, and the
 kicked lines take current from the loop until their references recover.
 The macromodel of the specification has no bias lines, and short kicks and
-partial overloads do not kick them. Attempt 1 is kept, because its fit is
+partial overloads do not kick them. The line offsets ring once after a hold
+(attempt 4), so a block that stands for them needs a second-order response
+of its own. Attempt 1 is kept, because its fit is
 best conditioned and its parameters all come from block benches; attempt 2
 gave the best figure. The model as kept has attempt 1's fit and attempt 3's
 output compliance, with the current an output keeps past its swing limits
 set to the mean of the two common-mode current limits. It gives 17.00 ns and
 15.66 ns against the same transistor times, 39.7% (model bench, tt).
 
-Fix. None found. ``model_agreement`` stays pending with these three
+Fix. None found. ``model_agreement`` stays pending with these four
 attempts. A bias-line block fitted to a bench that holds the outputs at the
 rails through switches, as the settle bench does, is the next step; the
 compliance of the outputs would then no longer set the held level.

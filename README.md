@@ -44,6 +44,11 @@ gives their ports.
 
 ## 2. Results
 
+The product datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every
+row with its minimum, typical and maximum over the corners and the source of
+each figure, with the curves, the noise estimate, the model's parameters and
+the area. The table below agrees with it.
+
 The table gives every row of the specification from `signoff run
 signoff/wakefd.toml` at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C),
 ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). Every row simulates the
@@ -67,12 +72,13 @@ schematic `ota`, with its estimated wire loads, before the core was drawn.
 | bandwidth (closedloop.bw_mhz) | at least 15 MHz | 28.8 | 22.0 | ss_hot | extracted | 20.9 | met |
 | supply_current (supply.idd_ma) | at most 5 mA | 4.94 | 4.94 | tt | extracted | 4.94 | met |
 | powerup (powerup.t_up_us) | at most 2 us | 0.99 | 1.02 | ss_hot | extracted | 1.02 | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | | | | model | | not built, pending |
+| model_agreement (model.settle_err_pct) | at most 20 % | 39.7 | 63.0 | ff_cold | model against extracted | | missed, pending |
 | thd (thd.thd_dbc), stretch | at most -60 dBc | -86.1 | -63.9 | ss_hot | extracted | -62.6 | met |
 | cm_settle_gnd_fast, stretch | at most 15 ns | 22.6 | 22.6 | tt | extracted | 22.0 | missed |
 | cm_settle_vdd_fast, stretch | at most 15 ns | 26.0 | 26.0 | tt | extracted | 31.0 | missed |
 | cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 31.5 | ss_hot, 3.6 V | extracted | 36.6 | missed, pending |
-| bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 68.1 | 65.9 | ff_cold | extracted | 66.1 | met |
+| bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 68.0 | 65.9 | ff_cold | extracted | 66.1 | met |
+| model_dc_gain (project row, model.adm_db) | at least 60 dB | 65.1 | 61.2 | ss_hot | model | | met |
 
 signoff prints these rows as met or missed "on the schematic", because the
 bias and the network in each deck are schematics. The decks of the run hold
@@ -174,14 +180,16 @@ of it, so `layout/rules.py` also measures the far end of every area.
 The sign-off tool `signoff` (installed on the design machines and in CI) is
 required. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. ngspice,
-KLayout with the kit's PCells under `$PDK_ROOT`, and Python 3 with NumPy and
-the klayout module are required as well.
+OpenVAF, KLayout with the kit's PCells under `$PDK_ROOT`, and Python 3 with
+NumPy and the klayout module are required as well; `make plots` also needs
+matplotlib.
 
 | command | does |
 |---------|------|
-| `make` | checks that the tools are there and draws `build/gds/ota.gds` |
+| `make` | checks that the tools are there, draws `build/gds/ota.gds` and compiles the model |
+| `make model` | compiles `model/wakefd.va` into `build/model/wakefd.osdi` with OpenVAF |
 | `make gds` | draws `build/gds/ota.gds` with `layout/ota.py` |
-| `make plots` | renders `doc/plots/ota_layout.png` from the GDS with `layout/plot.py` |
+| `make plots` | renders `doc/plots/ota_layout.png` from the GDS with `layout/plot.py`, runs the datasheet's benches with `signoff sim` (records in `doc/plots/runs.txt`) and draws the curves with `doc/plots.py`; needs matplotlib |
 | `make rules` | measures LU.b and the wide-line spacing on the GDS with `layout/rules.py` |
 | `make sim` | runs `settle` at tt and prints its figures |
 | `make test` | runs the pytest tests of the measurement scripts in `measure/` and of `layout/rules.py` |
