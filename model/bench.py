@@ -118,6 +118,16 @@ def assemble(bench, parameters=None, loads=None):
     return "\n".join(out) + "\n"
 
 
+def printed(output):
+    """Figures printed as 'name = value', names in lower case."""
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return figures
+
+
 def simulate(name, text):
     """Runs one deck in its own folder under the run folder and returns its
     printed figures and the folder."""
@@ -132,12 +142,7 @@ def simulate(name, text):
             fail(f"{name}: ngspice reports '{line.strip()}' ({folder / 'run.log'})")
     if process.returncode != 0:
         fail(f"{name}: ngspice exited {process.returncode} ({folder / 'run.log'})")
-    figures = {}
-    for line in process.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return figures, folder
+    return printed(process.stdout), folder
 
 
 def need(figures, name, run):
@@ -217,11 +222,7 @@ def settle(label, parameters=None):
         capture_output=True, text=True)
     if process.returncode != 0:
         fail(f"{label}: settle.py: {process.stderr.strip() or process.stdout.strip()}")
-    figures = {}
-    for line in process.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
+    figures = printed(process.stdout)
     return {side: need(figures, f"t_{side}_ns", label) for side in ("gnd", "vdd")}
 
 

@@ -212,3 +212,25 @@ a run fails, and then exits non-zero.
 The benches in `benches/` are plain ngspice decks named as the figures they
 print. Waveform figures (settling, THD, gain at the tone, power-up time) are
 taken by the scripts in `measure/`, which the benches run as their post step.
+
+## 5. Model and planted faults
+
+`model/wakefd.va` is a Verilog-A macromodel of `ota` and `bias` together,
+compiled by OpenVAF. The command bench `model` (`model/bench.py`) fits its
+parameters at each corner to the `openloop`, `loop`, `slew` and `cmerr`
+benches on the extracted `ota`, then runs `settle` on the model and on the
+transistors. Its fit is in `model/fit.py`, tested by `tests/test_fit.py`. The
+model meets its gain row but not `model_agreement` (datasheet, section 9).
+`make records` and `make plots` run the model bench as well; both exit
+non-zero while a row of the runs they make is missed, and say which in
+their records.
+
+Three faults are planted as patches applied to a copy of the project. The
+sign-off applies each one, rebuilds and reruns the named check, which must
+then fail. The figures below are those of the faulty copy at tt.
+
+| fault | patch | slip | caught by |
+|-------|-------|------|-----------|
+| sensor_polarity | `tests/faults/sensor_polarity.patch` | one CMFB sensor pair wired for positive feedback | `function_tt`: gain -0.003 V/V (sign-off run) |
+| bias_ratio | `tests/faults/bias_ratio.patch` | the degeneration of the NMOS cascode-bias diode at 7 um instead of 70 um | `model_dc_gain`: 48.0 dB (model bench with the patch, tt); `openloop` 48.0 dB on the transistors |
+| substrate_tie | `tests/faults/substrate_tie.patch` | the CMFB sensor row's tie strip drawn over its first 3 um | `drc` of `signoff/ota.toml` (LU.b) |
