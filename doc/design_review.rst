@@ -577,7 +577,8 @@ worked on the model bench or the fault's run at tt.
        rows without a figure
      - moderate
      - the model bench exits non-zero on any ngspice error and on any fit
-       that fails or does not converge within eight rounds
+       that fails or is not within 5% after eight rounds; it prints the
+       fit's worst error as ``fit_err_pct``
      - ``model_agreement`` and ``model_dc_gain`` read "not measured" and
        fail; pytest cases on synthetic responses with known parameters
 

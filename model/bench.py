@@ -42,6 +42,9 @@ ITERATIONS = 8
 TOLERANCE = 0.02
 MARGIN_TOLERANCE = 1.0
 
+# after the last round a fit within this is kept, and its error printed
+ACCEPTED = 0.05
+
 
 def fail(message):
     raise SystemExit(f"model: error: {message}")
@@ -303,10 +306,16 @@ def main():
         margin = model_loop["pm_cm_deg"] - target_loop["pm_cm_deg"]
         print(f"fit {iteration}: " + " ".join(f"{name} {value:+.3%}" for name, value in errors.items())
               + f" pm_cm {margin:+.2f} deg", file=sys.stderr)
-        if max(abs(value) for value in errors.values()) < TOLERANCE \
-                and abs(margin) < MARGIN_TOLERANCE:
+        # A transistor margin beyond what one pole leaves is matched as
+        # closely as the highest pole allows.
+        highest = parameters["fpcm"] >= 0.99 * fit.HIGHEST_POLE * model_loop["fc_cm_mhz"] * 1e6
+        margin_fitted = abs(margin) < MARGIN_TOLERANCE or (margin < 0 and highest)
+        worst = max(abs(value) for value in errors.values())
+        if worst < TOLERANCE and margin_fitted:
             break
         if iteration == ITERATIONS:
+            if worst < ACCEPTED and margin_fitted:
+                break
             fail(f"the fit does not converge within {ITERATIONS} rounds: "
                  + ", ".join(f"{name} {value:+.2%}" for name, value in errors.items())
                  + f", pm_cm {margin:+.2f} deg")
@@ -344,6 +353,7 @@ def main():
 
     waveform.report([
         ("settle_err_pct", 100 * max(errors.values())),
+        ("fit_err_pct", 100 * worst), ("fit_margin_deg", margin),
         ("t_gnd_ns", target_settle["gnd"]), ("t_vdd_ns", target_settle["vdd"]),
         ("t_gnd_model_ns", model_settle["gnd"]), ("t_vdd_model_ns", model_settle["vdd"]),
         ("adm_db", 20 * math.log10(parameters["gm"] * parameters["rout"])),

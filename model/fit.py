@@ -158,7 +158,11 @@ def swing_error(vod, error, limit):
 # Calibration steps
 # ---------------------------------------------------------------------------
 
-def pole_for_margin(crossover, pole, margin_model, margin_target, low=1.0, high=1000.0):
+# the highest pole, as a multiple of the crossover, that a margin fit may place
+HIGHEST_POLE = 1000.0
+
+
+def pole_for_margin(crossover, pole, margin_model, margin_target, low=1.0, high=HIGHEST_POLE):
     """Moves a pole so that the phase it takes at the crossover changes by
     the margin error; the result stays within low and high times the
     crossover."""

@@ -232,5 +232,5 @@ then fail. The figures below are those of the faulty copy at tt.
 | fault | patch | slip | caught by |
 |-------|-------|------|-----------|
 | sensor_polarity | `tests/faults/sensor_polarity.patch` | the drains of one CMFB sensor pair swapped, so that it feeds back with the wrong sign | `function_tt`: gain -0.003 V/V (sign-off run) |
-| bias_ratio | `tests/faults/bias_ratio.patch` | the degeneration of the NMOS cascode-bias diode at 7 um instead of 70 um | `model_dc_gain`: 48.0 dB (model bench with the patch, tt); `openloop` 48.0 dB on the transistors |
+| bias_ratio | `tests/faults/bias_ratio.patch` | the degeneration of the NMOS cascode-bias diode at 7 um instead of 70 um | `model_dc_gain`: 48.0 dB at tt, 41.1 dB at ss_cold, 42.7 dB at ff_cold (model bench with the patch); `openloop` 48.0 dB at tt on the transistors |
 | substrate_tie | `tests/faults/substrate_tie.patch` | the CMFB sensor row's tie strip drawn over its first 3 um | `drc` of `signoff/ota.toml` (LU.b) |
