@@ -36,6 +36,9 @@ SUMMING_FIXED = 1.52e-12
 # the bench's reference current and its parallel resistance
 IREF, RREF = 20e-6, 10e6
 
+# largest distance of a kick's final common mode from vcm, as the settle bench allows
+CM_FINAL = 0.02
+
 SWING_CM = "1.2"
 SWING_LIMIT = 0.8
 ITERATIONS = 8
@@ -184,7 +187,7 @@ def loop(label, parameters=None):
 
 def slew(label, parameters=None):
     _, folder = simulate(label, assemble("slew", parameters))
-    time, outp, outn = table(folder, "slew.txt", ["time", "v(outp)", "v(outn)"])
+    time, outp, outn, vcm = table(folder, "slew.txt", ["time", "v(outp)", "v(outn)", "v(vcm)"])
     cm = 0.5 * (outp + outn)
     vod = outp - outn
     steps = {"dm_up": (vod, 20e-9, 220e-9), "dm_down": (vod, 220e-9, 420e-9),
@@ -197,6 +200,11 @@ def slew(label, parameters=None):
             fail(f"{label}: {name}: {error}")
         result[name] = duration
         result[name + "_size"] = final - initial
+
+        # a latched loop would be timed against the wrong final level
+        if name.startswith("cm_") and abs(final - vcm[time <= stop][-1]) > CM_FINAL:
+            fail(f"{label}: {name} ends {(final - vcm[time <= stop][-1]) * 1e3:+.1f} mV "
+                 f"from vcm, more than {CM_FINAL * 1e3:g} mV")
     for name in ("dm_up", "dm_down"):
         if abs(abs(result[name + "_size"]) - 1.6) > 0.16:
             fail(f"{label}: {name} is a step of {result[name + '_size']:.4g} V, "
