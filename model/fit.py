@@ -180,10 +180,11 @@ def input_capacitance(cin, fixed, crossover_model, crossover_target):
 class Secant:
     """Secant steps in log space. Each error is the model's figure over the
     target, less one; the first step takes the figure to vary as the
-    parameter to the power slope (-1 for a slew time against a current)."""
+    inverse of the parameter, as a slew time does with its current."""
 
-    def __init__(self, slope=-1.0):
-        self.first = slope
+    first = -1.0
+
+    def __init__(self):
         self.last = {}
 
     def step(self, name, value, error):
