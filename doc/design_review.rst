@@ -582,3 +582,284 @@ worked on the model bench or the fault's run at tt.
      - ``model_agreement`` and ``model_dc_gain`` read "not measured" and
        fail; pytest cases on synthetic responses with known parameters
 
+
+9. Plan change D: common-mode loop strength and bias-line drive
+===============================================================
+
+The drawn core misses the three settling rows at the slow corners, and with
+every bias line driven by an ideal copy of itself it still misses at ss_hot
+and ss_cold (architecture, section 3.5). Plan change D makes the
+common-mode loop faster, cuts the common-mode load and drives the bias
+lines inside the loops of their references. The figures in this section
+are the plan's. Those marked "scratch" were measured on a copy of the
+project before the change (``settle`` with every line an ideal copy of
+itself, extracted ``ota``); the others are hand estimates.
+
+9.1 Injection into the bias lines
+---------------------------------
+
+With every line driven by an ideal source, the current that each source
+delivers after a release is the line's injection, with no drive impedance
+to hide it. The table gives the charge over the first 12 ns, the peak and
+the current still flowing at 12 ns (scratch, ``settle``, tt; ss_hot at
+3.6 V within 15%). A positive charge is delivered into the line, so the
+line was pushed down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - from ground: charge, peak, at 12 ns
+     - from VDD: charge, peak, at 12 ns
+     - sensitivity (mV/mV, landed)
+   * - ``vbp``
+     - +12 fC, +3 uA, +0.8 uA
+     - +214 fC, +176 uA at 1.1 ns, -0.8 uA
+     - 3.25
+   * - ``vbn``
+     - -135 fC, -97 uA at 0.9 ns, 0
+     - 0
+     - 2.40
+   * - ``vbt``
+     - -65 fC, -17 uA at 6.7 ns, -3.7 uA
+     - +289 fC, +50 uA at 1.1 ns, +4.0 uA (+8.6 uA at ss_hot, 3.6 V)
+     - 5.62
+   * - ``vbi``
+     - -22 fC, -5 uA, -0.5 uA
+     - +21 fC, +4 uA, +0.5 uA
+     - 1.04
+   * - ``vbpc``
+     - +35 fC, -31 uA, +7.9 uA
+     - +1623 fC, +686 uA at 1.0 ns, -10 uA
+     - 0.23
+   * - ``vbnc``
+     - -1484 fC, -461 uA at 0.8 ns, -3.6 uA
+     - +151 fC, +41 uA, +3.6 uA
+     - 0.06
+
+So ``vbp``, ``vbn``, ``vbpc`` and ``vbnc`` take one large charge in the
+first 2 ns after one of the releases, in one direction, and little after.
+``vbt`` is different: its tails' drains follow the output common mode, so
+it takes a current for as long as the output slews, still 4 to 9 uA at
+12 ns. A line of capacitance C driven through R keeps about I R during an
+injection and recovers with R C after it.
+
+9.2 Common-mode loop
+--------------------
+
+The sensor devices are made twice as wide (120 um by 0.5 um, 12 fingers)
+and Rs is cut from 1.2 to 0.8 kOhm (rppd 8 um by 24.6 um, 197 um2, above
+the 150 um2 of finding 8). The tails keep their 0.3 mA, their L = 1 um and
+their place in the reference family (D1). This is the "both" case of
+architecture section 3.5: 16.5 / 17.8 ns at ss_hot and 3.6 V with ideal
+lines and ``cm_error`` of 15.3 mV at ff_cold, 11.8 mV at tt (scratch,
+schematic). The per-side transconductance rises from about 1.04 to about
+1.6 mS at tt (sensor gm 2.8 to about 4.5 mS, 1 / (2 / gm + Rs) per pair),
+so every line sensitivity falls by about a third. Targets: tau at most
+2.4 ns and ``fc_cm_mhz`` at least 66 MHz at ss_hot, ``pm_cm`` at least
+45 deg, ``cm_error`` at most 16 mV at every corner without mismatch.
+
+9.3 Common-mode load
+--------------------
+
+The common-mode load per side was measured as the capacitance that a
+common-mode current into both outputs sees between 100 and 300 MHz, with
+the sensors' gates held at AC ground, and by removing one part at a time
+(scratch, extracted ``ota``, tt). The planned cuts are beside each item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - landed (pF)
+     - plan (pF)
+     - cut
+   * - 2 pF cmim load
+     - 1.99
+     - 1.99
+     - none, set by the specification
+   * - network through Cf to the summing node
+     - 0.40
+     - 0.20
+     - Cf 0.5 to 0.25 pF and C1 1 to 0.5 pF
+   * - ``ota`` drains and wiring
+     - 0.27
+     - 0.22
+     - NMOS cascodes 200 to 140 um, shorter output wiring in the layout
+   * - sensor gates
+     - 0.05
+     - 0.09
+     - none, twice the sensor width adds it
+   * - bench hold switches
+     - 0.12
+     - 0.09
+     - the smallest switches that hold within 50 mV at every corner
+   * - total
+     - 2.83
+     - 2.59
+     - 0.24 pF, 8.5%
+
+The cut falls 0.06 pF short of the 0.3 pF that the plan asks for. The
+high-frequency feedback factor falls from 0.24 to 0.19, so the closed-loop
+bandwidth falls by about a fifth (22.0 to about 17.5 MHz at ss_hot, limit
+15 MHz) and ``pm_dm`` rises.
+
+9.4 Line drive
+--------------
+
+Each current-setting line is driven by a flipped voltage follower (FVF)
+inside the loop of its reference device. The reference device's drain,
+fed from its copy current, is a high-impedance node that drives the FVF's
+input and carries the loop's dominant pole, so the reference alone sets
+the current and the FVF's offset only moves that node. The FVF's shunt
+device takes any injection in the kicked direction with a gate swing that
+grows with the kick, so it is class AB in that direction. In the other
+direction it delivers at most its bias current Ib, which the table sets
+above the injection's peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - line load
+     - drive
+     - Ib, strong direction
+     - target impedance
+     - loop
+   * - ``vbt``
+     - 5.2 pF
+     - NMOS FVF in place of the follower ``xrf`` and its 100 uA pull-down;
+       follower 40 um by 0.5 um, shunt about 4 um by 1 um
+     - 100 uA, sinks; sources up to Ib (the 50 uA peak from VDD is
+       above the steady injection)
+     - 40 ohm at DC, under 150 ohm to 30 MHz
+     - the replica loop, dominant pole at ``ra``, 60 deg at every corner
+   * - ``vbn``
+     - 1.6 pF
+     - NMOS FVF inside the loop of the ``vbn`` reference (two sink units),
+       whose cascode drain is the loop node
+     - 25 uA, sinks
+     - under 300 ohm to 30 MHz
+     - new, dominant pole at the reference drain, 60 deg
+   * - ``vbp``
+     - 2.7 pF
+     - PMOS FVF inside the loop of the ``vbp`` reference (two source
+       units), whose cascode drain is the loop node
+     - 25 uA, sources
+     - under 300 ohm to 30 MHz
+     - new, dominant pole at the reference drain, 60 deg
+   * - ``vbpc``
+     - 1.9 pF
+     - NMOS follower as landed, strong upward, the direction of its kick
+     - pull-down 50 to 25 uA
+     - about 300 ohm upward
+     - none
+   * - ``vbnc``
+     - 1.0 pF
+     - PMOS follower as landed, strong downward
+     - 50 uA pull-up
+     - about 300 ohm downward
+     - none
+   * - ``vbi``
+     - 4.9 pF
+     - diode reference as landed; its kick (21 fC, 2.7 mV, 1.9 mV of
+       output common mode after the gcm change) is left
+     - 25 uA reference, half its former current
+     - about 2 kOhm
+     - none
+
+The six lines share the 1 ns of the settling budget as follows: ``vbt``
+0.4 ns, ``vbp`` and ``vbn`` 0.2 ns each, ``vbi``, ``vbpc`` and ``vbnc``
+0.2 ns together. Each new loop gets a project row of at least 60 deg from
+``biasloop`` at every corner, and ``powerup`` with a bench beside it shows
+every loop starting from supply ramps of 100 ns and 20 us.
+
+9.5 Supply
+----------
+
+The supply current at tt is given per branch below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - landed (mA)
+     - plan (mA)
+   * - PMOS sources, 2 It
+     - 2.60
+     - 2.60
+   * - input tail
+     - 0.30
+     - 0.30
+   * - vcm-side sensor drains
+     - 1.20
+     - 1.20
+   * - ``vbt`` replica and its drive
+     - 0.20
+     - 0.20
+   * - ``vbp`` and ``vbn`` references and drives
+     - 0.20
+     - 0.25
+   * - ``vbi`` reference
+     - 0.05
+     - 0.025
+   * - cascode gate diodes, followers and level shift
+     - 0.275
+     - 0.25
+   * - quiet line, 20 uA reference
+     - 0.07
+     - 0.07
+   * - total by branch (``supply`` reads 4.94 landed)
+     - 4.90
+     - 4.90
+
+9.6 Mismatch
+------------
+
+The worst seed of the landed circuit (seed 6, 49.6 mV at the operating
+point) splits into the PMOS sources (+21.2 mV, ``vbp`` 6.7 mV low), the
+NMOS sinks (+15.5 mV) and the sensor tails (+11.5 mV), so about 90% comes
+from the reference chain. The sigma of the output common mode, per ratio
+step, is the step's current sigma times the shift per uA, 1.09 mV/uA
+landed and about 0.73 mV/uA after the gcm change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - devices (area, L, degeneration)
+     - sigma of the current ratio
+     - sigma of the output common mode, landed / plan
+   * - 20 uA reference to NMOS copies
+     - ``xn0`` 19 um2 and copies 48 to 96 um2, L = 2 um, 0.2 V
+     - 0.5%
+     - 2 mV / 1.4 mV
+   * - NMOS copy to ``vbp`` reference, to the PMOS sources
+     - ``xpr`` 15 um2, L = 0.5 um, 0.15 V, to 195 um2 in the core
+     - 0.6%
+     - 8.5 mV / 5.7 mV
+   * - quiet line to ``vbn`` reference, to the sinks
+     - ``xnr`` 6 um2, L = 0.5 um, 0.2 V, plan 0.35 V
+     - 0.6% / 0.35%
+     - 5.5 mV / 2.2 mV
+   * - replica to the sensor tails
+     - ``xrt`` 48 um2, L = 1 um, none
+     - 0.9 mV of ``vbt``
+     - 5 mV / 3.3 mV
+   * - core devices against each other
+     - input pair, sources, sinks, sensors
+     -
+     - 4.4 mV / 4.4 mV
+   * - total, root sum of squares
+     -
+     -
+     - 12.5 mV / 8.2 mV
+
+The plan reaches about 8 mV of sigma at tt, so the worst of 30 seeds is
+expected near 20 to 25 mV around a systematic error of up to 12 mV. The
+``vbp`` reference is the largest term, and the top stack has no room for
+more degeneration (finding R8), so its area can grow only with its current.
+Three attempts are planned: the sink degeneration at 0.35 V in the core and
+the ``vbn`` reference; the ``vbp`` reference at four source units (100 uA
+more); and the ``vbt`` replica at twice its area. If these miss,
+``cm_error_mismatch`` stays pending with this budget.
