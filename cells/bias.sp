@@ -82,7 +82,7 @@ xpfn  vss   gnc   vbnc  vbnc  sg13_hv_pmos  w=64u  l=0.5u ng=8   ; pulls vbnc do
 xcgnc gnc   vss   cap_cmim  w=20u  l=20u
 
 * vbt replica, sensed at vbts so that a bench can break the loop
-xrs   ra    vcm   rt    vss   sg13_hv_nmos  w=20u  l=0.5u ng=2   ; sensor density, so rt sits at vcm - Vgs like the tails
+xrs   ra    vcm   rt    vss   sg13_hv_nmos  w=40u  l=0.5u ng=4   ; sensor density, so rt sits at vcm - Vgs like the tails
 xrt   rt    vbts  vss   vss   sg13_hv_nmos  w=48u  l=1u   ng=4   ; two sensor tail units, 100 uA
 xrf   vdd   ra    vbt   vss   sg13_hv_nmos  w=40u  l=0.5u ng=8   ; follower pole well above the loop crossover
 

@@ -42,30 +42,30 @@ xrn2  dn2   vss   vss   rppd  w=34u  l=30.7u
 * ---------------------------------------------------------------------------
 
 * half A, pair 1: senp against vcm
-xa1p  tp    senp  sa1p  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6   ; 0.3 mA each side at balance, short L for low Vgs
-xa1m  da    vcm   sa1m  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xra1  sa1p  sa1m  vss   rppd  w=6u   l=27.5u                      ; Rs 1.2 kohm, 165 um2 for matching
+xa1p  tp    senp  sa1p  vss   sg13_hv_nmos  w=120u l=0.5u ng=12  ; 0.3 mA each side at balance, twice the width of the first cut for gcm
+xa1m  da    vcm   sa1m  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xra1  sa1p  sa1m  vss   rppd  w=9u   l=27.5u                      ; Rs 0.8 kohm, sized at ff_cold for cm_error, 248 um2
 xta1p sa1p  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12  ; 6 tail units, 0.3 mA, low Vdsat for the output-low case
 xta1m sa1m  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 
 * half A, pair 2: senn against vcm
-xa2p  tp    senn  sa2p  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xa2m  da    vcm   sa2m  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xra2  sa2p  sa2m  vss   rppd  w=6u   l=27.5u
+xa2p  tp    senn  sa2p  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xa2m  da    vcm   sa2m  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xra2  sa2p  sa2m  vss   rppd  w=9u   l=27.5u
 xta2p sa2p  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 xta2m sa2m  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 
 * half B, pair 1: senp against vcm
-xb1p  tn    senp  sb1p  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xb1m  db    vcm   sb1m  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xrb1  sb1p  sb1m  vss   rppd  w=6u   l=27.5u
+xb1p  tn    senp  sb1p  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xb1m  db    vcm   sb1m  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xrb1  sb1p  sb1m  vss   rppd  w=9u   l=27.5u
 xtb1p sb1p  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 xtb1m sb1m  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 
 * half B, pair 2: senn against vcm
-xb2p  tn    senn  sb2p  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xb2m  db    vcm   sb2m  vss   sg13_hv_nmos  w=60u  l=0.5u ng=6
-xrb2  sb2p  sb2m  vss   rppd  w=6u   l=27.5u
+xb2p  tn    senn  sb2p  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xb2m  db    vcm   sb2m  vss   sg13_hv_nmos  w=120u l=0.5u ng=12
+xrb2  sb2p  sb2m  vss   rppd  w=9u   l=27.5u
 xtb2p sb2p  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 xtb2m sb2m  vbt   vss   vss   sg13_hv_nmos  w=144u l=1u   ng=12
 

@@ -545,11 +545,11 @@ input_rows = [with_dummies(units) for units in halves(d["xm1"], d["xm2"])]
 row_i1 = Row("inputs_a", input_rows[0], "S", sd_order=("fn", "cs", "fp"), gate_order=("sump", "cs", "sumn"))
 row_i2 = Row("inputs_b", input_rows[1], "S", sd_order=("fp", "cs", "fn"), gate_order=("sumn", "cs", "sump"))
 
-# CMFB sensors in units of three fingers: in each half, the p and m devices
+# CMFB sensors in units of six fingers: in each half, the p and m devices
 # of both pairs share one centroid; half B is the mirror image of half A
 half_a = ["xa1p", "xa2p", "xa1m", "xa2m", "xa2m", "xa1m", "xa2p", "xa1p"]
 half_b = [name.replace("xa", "xb") for name in half_a]
-sensor_units = [Unit(d[n], 3) for n in half_a] + [Unit(d[n], 3) for n in reversed(half_b)]
+sensor_units = [Unit(d[n], 6) for n in half_a] + [Unit(d[n], 6) for n in reversed(half_b)]
 for name in set(half_a + half_b):
     assert sum(u.fingers for u in sensor_units if u.device.name == name) == d[name].ng
 row_sensor = Row("sensors", with_dummies(sensor_units), "S", sd_order=("da", "tp", "vss", "tn", "db"),
