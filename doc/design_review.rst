@@ -648,7 +648,7 @@ injection and recovers with R C after it.
 --------------------
 
 The sensor devices are made twice as wide (120 um by 0.5 um, 12 fingers)
-and Rs is cut from 1.2 to 0.8 kOhm (rppd 8 um by 24.6 um, 197 um2, above
+and Rs is cut from 1.2 to 0.8 kOhm (rppd 9 um by 27.5 um, 248 um2, above
 the 150 um2 of finding 8). The tails keep their 0.3 mA, their L = 1 um and
 their place in the reference family (D1). This is the "both" case of
 architecture section 3.5: 16.5 / 17.8 ns at ss_hot and 3.6 V with ideal
@@ -863,3 +863,136 @@ Three attempts are planned: the sink degeneration at 0.35 V in the core and
 the ``vbn`` reference; the ``vbp`` reference at four source units (100 uA
 more); and the ``vbt`` replica at twice its area. If these miss,
 ``cm_error_mismatch`` stays pending with this budget.
+
+9.7 Review of plan change D
+---------------------------
+
+The plan above was reviewed before it was built by one reviewer who had
+only the specification, the architecture with findings R8, R9 and D1 to D5,
+this section and the landed cells. The reviewer worked cases by hand and
+with single operating points, AC runs of the bias block with its real loads
+and transients of the bias block alone at all four corners and at ss_hot
+with 3.6 V. The plan was then fixed as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - the ``vbt`` FVF at the plan's sizes, built into the landed circuit:
+       its own inner loop has 38.6 to 39.4 deg of margin at every corner
+       (crossover 131 to 202 MHz), and ``vbt`` sees 156 ohm at 66 MHz and
+       a 304 ohm peak at 141 MHz at ss_hot, against about 100 ohm needed;
+       ``bias_loop_pm`` breaks only the replica loop and would pass at
+       86 deg
+     - serious
+     - every driver is sized for 60 deg in each of its loops first, and
+       the impedance it then reaches is stated; a driver whose loop senses
+       the kicked line must keep the line's error integral small, because
+       the loop stores it on its dominant-pole node and returns it slowly;
+       each new loop's margin is printed by ``biasloop`` and held by a
+       project row at every corner
+     - ``biasloop`` rows and the settle line deviations at every corner
+   * - S2
+     - ``cm_error_mismatch`` at tt: a sigma of 8.2 mV around a systematic
+       12 mV gives a median worst of 30 seeds of 28.4 mV, and all 30 seeds
+       pass in 0.4% of draws; per-device sensitivities (1 mV in series with
+       each gate, weighted by the kit's threshold spread) put the largest
+       terms on the ``vbn`` reference ``xnr`` (6.8 mV), the quiet-line
+       reference ``xpq`` (6.1 mV, not in the budget), the replica tail
+       ``xrt`` (5.7 mV) and the NMOS copy ``xnc5`` (3.8 mV); the second
+       planned attempt costs 100 uA, which lifts the supply over 5 mA
+     - serious
+     - the budget is kept per device from that run; the attempts go to
+       ``xpq``, ``xnr`` and ``xrt`` within the supply; the row is expected
+       to stay open at about 6 to 8 mV of sigma and is listed with its
+       best figure if the attempts miss
+     - ``cm_error_mismatch`` over 30 seeds, worst seed's breakdown in
+       wakefd design failures
+   * - S3
+     - ss_hot at 3.6 V from VDD: ``vbi`` is worth 1.9 mV of output common
+       mode, over the plan's own 1 mV rule, and halving its reference and
+       the ``vbpc`` pull-down (1.6 kOhm at ss_hot, 18.7 mV on ``vbpc`` from
+       the 11.5 uA still flowing at 12 ns) costs about 0.6 ns, three times
+       the share of all three small lines
+     - serious
+     - ``vbi`` reference and ``vbpc`` pull-down stay at 50 uA; ``vbi``,
+       ``vbpc`` and ``vbnc`` shares are reassigned from measured residuals
+     - settle line deviations at every corner
+   * - D-M1
+     - headroom of the new drivers: a ``vbn`` follower of 40 um leaves the
+       reference cascode ``xp1c`` 0.307 V against 0.320 V of saturation at
+       ss_hot 3.0 V; a ``vbp`` follower with its body at VDD puts the loop
+       node at 0.395 V at ss_cold, under the 0.458 V that ``xnc1`` needs
+     - moderate
+     - ``vbp`` follower with its body tied to its source; ``vbn`` follower
+       of about 200 um
+     - the crossings record and ``powerup`` at every corner
+   * - D-M2
+     - the differential step: with Cf and C1 halved the summing node's
+       0.58 pF weighs twice as much, and the feedback factor's doublet
+       moves from 1.15 / 1.59 MHz to 1.79 / 3.18 MHz; a linear model of
+       the network gives 107 ns to 1% instead of 65 ns (0.1%: 214 ns
+       instead of 289 ns)
+     - moderate
+     - accepted for this change and stated in the datasheet with the run
+       that measures it; the doublet is the subject of the next change
+     - ``step`` in the datasheet runs
+   * - D-m1
+     - the supply tally listed 0.275 mA for the cascode gate diodes,
+       followers and level shift, where the cells give 0.225 mA, and the
+       core draws 4.18 mA, not 4.10 mA
+     - minor
+     - the tally is taken from the ``supply`` run per branch
+     - ``supply_current`` at tt
+
+The reviewer confirmed the headroom and start-up of the ``vbt`` driver at
+all five cases, the replica loop's margin (86 deg), the strong directions of
+the three drivers against the injection table, the weak-direction currents,
+the network cut (0.40 to 0.20 pF), the bandwidth estimate (21.3 to 22.4 MHz
+in a linear model) and the arithmetic of the budgets. The cut of the NMOS
+cascodes from 200 to 140 um was dropped from the plan, because it saves
+about 15 fF and its effect on the sink margin of finding R9 was not
+checked.
+
+The line sensitivities of the changed core, measured by moving one line by
+1 mV at the operating point with every line held by an ideal source
+(scratch, schematic ``ota``), are given below. They replace the landed
+values in the settle bench's weighted sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``vbp``
+     - ``vbn``
+     - ``vbt``
+     - ``vbi``
+     - ``vbpc``
+     - ``vbnc``
+   * - tt
+     - 2.34
+     - 1.70
+     - 4.04
+     - 0.74
+     - 0.145
+     - 0.042
+   * - ss_hot
+     - 2.37
+     - 1.69
+     - 3.81
+     - 0.69
+     - 0.135
+     - 0.041
+   * - ff_cold
+     - 2.33
+     - 1.71
+     - 4.10
+     - 0.77
+     - 0.157
+     - 0.046
