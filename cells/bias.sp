@@ -14,8 +14,6 @@ xnc2  vbi   iref  dc2   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into th
 xrc2  dc2   vss   vss   rppd  w=5u   l=76.8u
 xnc3  pcr   iref  dc3   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA, the pcr diode and its replica
 xrc3  dc3   vss   vss   rppd  w=5u   l=76.8u
-xnc4  vbt   iref  dc4   vss   sg13_hv_nmos  w=48u  l=2u   ng=8   ; 100 uA follower pull-down
-xrc4  dc4   vss   vss   rppd  w=10u  l=76.8u
 xnc5  vbq   iref  dc5   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into the quiet reference
 xrc5  dc5   vss   vss   rppd  w=5u   l=76.8u
 xnc6  vbpc  iref  dc6   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA follower pull-down
@@ -84,7 +82,16 @@ xcgnc gnc   vss   cap_cmim  w=20u  l=20u
 * vbt replica, sensed at vbts so that a bench can break the loop
 xrs   ra    vcm   rt    vss   sg13_hv_nmos  w=40u  l=0.5u ng=4   ; sensor density, so rt sits at vcm - Vgs like the tails
 xrt   rt    vbts  vss   vss   sg13_hv_nmos  w=48u  l=1u   ng=4   ; two sensor tail units, 100 uA
-xrf   vdd   ra    vbt   vss   sg13_hv_nmos  w=40u  l=0.5u ng=8   ; follower pole well above the loop crossover
+
+* vbt drive, a flipped voltage follower inside the replica loop
+* The tails' overlap injects tens of uA into vbt for the whole slew after a
+* release, so the line needs about 100 ohm up to 100 MHz, which a plain
+* follower cannot give at 100 uA. The shunt closes a local loop around the
+* follower. Its gain is set by xrfl alone, so that fx pins the second pole
+* above the local crossover and no slow doublet stores the kick.
+xrfl  vdd   fx    vss   rppd  w=1u   l=77u                        ; 20 kohm, 100 uA, local loop gain about 7
+xrf   fx    ra    vbt   vss   sg13_hv_nmos  w=40u  l=0.5u ng=8   ; follower pole well above the replica loop crossover
+xrsh  vbt   fx    vss   vss   sg13_hv_nmos  w=6u   l=1u   ng=1   ; shunt, gate near 1.2 V leaves xrf 0.29 to 0.39 V of Vds
 
 * bypass
 xcbp  vdd   vbp   cap_cmim  w=30u  l=30u
