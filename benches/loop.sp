@@ -15,7 +15,7 @@ vsn   sn    0     1.2
 rsp   sp    inp   100
 rsn   sn    inn   100
 
-xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
+xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt vbp vbn vbt vbp vbn bias
 xota  vdd 0 sump sumn corep coren outp outn vcm vbi vbp vbpc vbnc vbn vbt ota
 xnet  inp inn sump sumn outp outn 0 fbnet
 xcw1  sump  0     cparasitic  c=20f

@@ -25,7 +25,7 @@ esrv  sense 0     outn  outp  1
 rsrv  sense servo 1g
 csrv  servo 0     1
 
-xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
+xbias vdd 0 iref vcm vbp vbpc vbnc vbn vbt vbi vbt vbp vbn vbt vbp vbn bias
 xota  vdd 0 sump sumn outp outn outp outn vcm vbi vbp vbpc vbnc vbn vbt ota
 xclp  outp  0     cap_cmim  w=36.4u l=36.4u
 xcln  outn  0     cap_cmim  w=36.4u l=36.4u

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .subckt wakefd vdd vss iref vcm inp inn outp outn
 
-xbias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbt bias
+xbias vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbt vbp vbn vbt vbp vbn bias
 xota  vdd vss sump sumn outp outn outp outn vcm vbi vbp vbpc vbnc vbn vbt ota
 xnet  inp inn sump sumn outp outn vss fbnet
 
