@@ -12,7 +12,7 @@ xn0   iref  iref  dn0   vss   sg13_hv_nmos  w=9.6u l=2u   ng=2   ; 20 uA, 2/5 of
 xrn0  dn0   vss   vss   rppd  w=2u   l=76.8u                      ; 10 kohm, 0.2 V
 
 * NMOS copies of the reference, degenerated like it
-xnc1  rp    iref  dc1   vss   sg13_hv_nmos  w=48u  l=2u   ng=8   ; 100 uA into the vbp reference
+xnc1  rp    iref  dc1   vss   sg13_hv_nmos  w=49.2u l=2u  ng=8   ; 102.5 uA into the vbp reference, centres the output common mode
 xrc1  dc1   vss   vss   rppd  w=10u  l=76.8u
 xnc2  vbi   iref  dc2   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into the vbi reference
 xrc2  dc2   vss   vss   rppd  w=5u   l=76.8u
@@ -38,7 +38,7 @@ xprc  rp    pcr   pr    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4   ; core cascode 
 * the error it integrates during the kick stays under a millivolt, and the
 * follower loop returns the charge. Its gain is set by xpfl, so that px keeps
 * the second pole above the local crossover.
-xcrp  vdd   rp    cap_cmim  w=120u l=120u                         ; 21 pF, reference loop near 1 MHz
+xcrp  vdd   rp    cap_cmim  w=120u l=120u                         ; 21 pF, reference loop crossover 1.4 to 2.2 MHz
 xpfl  px    vss   vss   rppd  w=1u   l=140u                        ; 36 kohm, 45 uA at tt
 xpf   px    rp    vbp   vbp   sg13_hv_pmos  w=40u  l=0.5u ng=4   ; follower, body to source for headroom at ss_cold
 xpsh  vbpf  px    vdd   vdd   sg13_hv_pmos  w=3u   l=1u   ng=1   ; shunt, strong upward, leaves xpf 0.3 to 0.6 V of Vsd
@@ -87,7 +87,7 @@ xnrc  rn    ncr   nr    vss   sg13_hv_nmos  w=28u  l=1u   ng=4   ; core cascode 
 
 * vbn drive, an NMOS flipped voltage follower inside the reference loop
 * The release from ground pushes 135 fC into vbn as the sinks leave triode.
-xcrn  rn    vss   cap_cmim  w=40u  l=40u                          ; 2.4 pF, reference loop dominant pole
+xcrn  rn    vss   cap_cmim  w=40u  l=40u                          ; 2.4 pF, reference loop crossover 10 to 17 MHz
 xnfl  vdd   nx    vss   rppd  w=1u   l=140u                        ; 36 kohm, 50 uA at tt
 xnf   nx    rn    vbn   vss   sg13_hv_nmos  w=200u l=0.5u ng=20  ; follower, wide so that rn leaves xp1c in saturation at ss_hot
 xnsh  vbnf  nx    vss   vss   sg13_hv_nmos  w=1u   l=1u   ng=1   ; shunt, strong downward, leaves xnf 0.2 to 0.5 V of Vds
