@@ -17,8 +17,10 @@ core drives two 2 pF loads through an rppd feedback network. The output
 common mode is held to the ``vcm`` pin by a split DDA common-mode feedback:
 two half-size sensors each compare both outputs with ``vcm`` and inject
 their correction into one side of the folded cascode, with no
-diode-connected node in the path, so the outputs come back from either rail
-in about 20 ns. The IP contains four blocks, each a hand-written SPICE
+diode-connected node in the path. The output common mode comes back within
+10 mV of its final level in at most 15.4 ns after a release from either
+rail, and in 18.0 ns from VDD at 3.6 V and 125 C (``settle``, sign-off run,
+extracted ``ota``). The IP contains four blocks, each a hand-written SPICE
 subcircuit.
 
 .. list-table::
@@ -29,14 +31,15 @@ subcircuit.
      - form
    * - ``bias``
      - 20 uA reference, degenerated current copies, cascode gate followers,
-       ``vbt`` replica loop, tail reference ``vbi``
+       tail reference ``vbi``, and ``vbt``, ``vbp`` and ``vbn`` each driven
+       by a flipped voltage follower inside its reference's loop
      - schematic
    * - ``ota``
      - PMOS input pair, folded cascode, split CMFB (halves A and B, four
        rppd-degenerated NMOS sensor pairs)
      - drawn and extracted
    * - ``fbnet``
-     - Rin 100 kOhm with C1 1 pF, Rf 200 kOhm with Cf 0.5 pF, 2 pF loads
+     - Rin 100 kOhm with C1 0.5 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads
      - schematic
    * - ``wakefd``
      - the three blocks joined, sensors tied to the outputs
@@ -80,7 +83,7 @@ subcircuit.
    * - ``vdd``
      - supply
      - 3.0 to 3.6 V
-     - 4.94 mA at tt
+     - 4.98 mA at tt
    * - ``vss``
      - supply
      - 0 V
@@ -149,8 +152,8 @@ with ``bias`` and ``fbnet`` as schematics with junction areas and estimated
 wire loads, and is marked "extracted" for that reason. signoff itself prints
 these rows as met or missed "on the schematic", because the deck still holds
 schematic blocks. Minimum and maximum are taken over the four corners; typical
-is tt. The model rows come from the model bench run alone at each corner
-(``signoff sim signoff/wakefd.toml model --corner C``, "model bench runs").
+is tt. The model rows come from the model bench of the same run, which
+fits the model at each corner.
 
 5.1 Specification rows
 ----------------------
@@ -185,85 +188,85 @@ The binding rows and the main function on transistors are given first.
    * - dc_gain, open-loop gain (``openloop.adm_db``)
      - at least 60 dB
      - 61.1 (ss_hot)
-     - 65.1
-     - 66.1 (ff_cold)
+     - 65.0
+     - 66.0 (ff_cold)
      - extracted
      - met
    * - pm_dm, differential loop margin (``loop.pm_dm_deg``)
      - at least 60 deg
-     - 87.7 (ff_cold)
-     - 88.1
-     - 88.4 (ss_hot)
+     - 85.1 (ff_cold)
+     - 85.7
+     - 86.5 (ss_cold)
      - extracted
      - met
    * - pm_cm, common-mode loop margin (``loop.pm_cm_deg``)
      - at least 45 deg
-     - 86.2 (ff_cold)
-     - 87.3
-     - 89.7 (ss_cold)
+     - 75.9 (ff_cold)
+     - 78.2
+     - 80.8 (ss_cold)
      - extracted
      - met
    * - cm_settle_gnd, common mode within 10 mV after release from ground
        (``settle.t_gnd_ns``)
      - at most 20 ns
-     - 18.9 (ff_cold)
-     - 22.6
-     - 27.7 (ss_hot)
+     - 11.3 (ff_cold)
+     - 13.1
+     - 15.1 (ss_hot)
      - extracted
-     - missed, pending
+     - met
    * - cm_settle_vdd, common mode within 10 mV after release from VDD
        (``settle.t_vdd_ns``)
      - at most 20 ns
-     - 26.0 (tt)
-     - 26.0
-     - 35.9 (ss_hot)
+     - 12.8 (ff_cold)
+     - 13.7
+     - 15.4 (ss_hot)
      - extracted
-     - missed, pending
+     - met
    * - cm_error, output common-mode error over source common mode 0.9 to
        1.5 V at 1.6 Vpp (``cmerr.err_mv``)
      - at most 20 mV
-     - 5.2 (ss_hot)
-     - 6.9
-     - 8.6 (ff_cold)
+     - 3.2 (tt)
+     - 3.2
+     - 8.5 (ss_cold)
      - extracted
      - met
    * - cm_error_mismatch, the same over 30 fixed seeds at tt
      - at most 20 mV
-     - 2.6
-     - mean 18.5
-     - 51.6 (seed 6)
+     - 3.4
+     - mean 10.5
+     - 27.9 (seed 17)
      - extracted
-     - missed, pending; 12 of 30 seeds over 20 mV
+     - missed, pending; 3 of 30 seeds over 20 mV
    * - bandwidth, closed-loop -3 dB (``closedloop.bw_mhz``)
      - at least 15 MHz
-     - 22.0 (ss_hot)
-     - 28.8
-     - 35.5 (ff_cold)
+     - 18.6 (ss_hot)
+     - 23.7
+     - 28.6 (ff_cold)
      - extracted
      - met
    * - supply_current, at tt (``supply.idd_ma``)
      - at most 5 mA
      -
-     - 4.94
+     - 4.98
      -
      - extracted
      - met (tt only)
    * - powerup, settled within 10 mV from a 1 us supply ramp
        (``powerup.t_up_us``)
      - at most 2 us
-     - 0.99 (ss_cold)
-     - 0.99
-     - 1.02 (ss_hot)
+     - 1.09 (ff_cold)
+     - 1.20
+     - 1.32 (ss_cold)
      - extracted
      - met
    * - model_agreement, larger relative difference of the model's settling
        times from the transistors' (``model.settle_err_pct``)
      - at most 20%
-     - 39.7 (tt)
-     - 39.7
-     - 63.0 (ff_cold)
+     - 5.3 (ss_hot)
+     - 9.5
+     - 10.9 (ff_cold)
      - model against extracted
-     - missed, pending
+     - met
 
 5.2 Stretch rows
 ----------------
@@ -283,30 +286,30 @@ The stretch rows are printed by the sign-off and gate nothing.
      - status
    * - thd, 1 MHz tone at 1.6 Vpp differential (``thd.thd_dbc``)
      - at most -60 dBc
-     - -93.9 (ff_cold)
-     - -86.1
-     - -63.9 (ss_hot)
+     - -88.0 (ff_cold)
+     - -84.1
+     - -62.5 (ss_hot)
      - extracted
      - met
    * - cm_settle_gnd_fast, at tt
      - at most 15 ns
      -
-     - 22.6
+     - 13.1
      -
      - extracted
-     - missed
+     - met
    * - cm_settle_vdd_fast, at tt
      - at most 15 ns
      -
-     - 26.0
+     - 13.7
      -
      - extracted
-     - missed
+     - met
 
 5.3 Project rows
 ----------------
 
-The project adds three rows of its own to the specification's.
+The project adds ten rows of its own to the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -324,31 +327,87 @@ The project adds three rows of its own to the specification's.
      - at most 20 ns
      -
      -
-     - 31.5
+     - 18.0
      - extracted
-     - missed, pending
+     - met
    * - bias_loop_pm, margin of the ``vbt`` replica loop
        (``biasloop.pm_vbt_deg``)
      - at least 60 deg
-     - 65.9 (ff_cold)
-     - 68.0
-     - 70.2 (ss_hot)
+     - 88.3 (ss_hot)
+     - 88.5
+     - 88.6 (ff_cold)
+     - extracted
+     - met
+   * - bias_loop_pm_vbp, margin of the ``vbp`` reference loop
+       (``biasloop.pm_vbp_deg``)
+     - at least 60 deg
+     - 88.9 (ss_hot)
+     - 89.1
+     - 89.4 (ss_cold)
+     - extracted
+     - met
+   * - bias_loop_pm_vbn, margin of the ``vbn`` reference loop
+       (``biasloop.pm_vbn_deg``)
+     - at least 60 deg
+     - 84.7 (ss_hot)
+     - 85.4
+     - 86.0 (ff_cold)
+     - extracted
+     - met
+   * - follower_loop_pm_vbt, margin of the ``vbt`` follower loop
+       (``biasloop.pm_vbtf_deg``)
+     - at least 60 deg
+     - 65.8 (ff_cold)
+     - 71.2
+     - 79.0 (ss_hot)
+     - extracted
+     - met
+   * - follower_loop_pm_vbp, margin of the ``vbp`` follower loop
+       (``biasloop.pm_vbpf_deg``)
+     - at least 60 deg
+     - 71.1 (ff_cold)
+     - 81.4
+     - 95.1 (ss_hot)
+     - extracted
+     - met
+   * - follower_loop_pm_vbn, margin of the ``vbn`` follower loop
+       (``biasloop.pm_vbnf_deg``)
+     - at least 60 deg
+     - 77.5 (ff_cold)
+     - 80.7
+     - 86.2 (ss_hot)
+     - extracted
+     - met
+   * - startup_fast, settled within 10 mV from a 100 ns supply ramp
+       (``startup.t_up_us``)
+     - at most 2 us
+     - 0.65 (ff_cold)
+     - 0.75
+     - 0.86 (ss_cold)
+     - extracted
+     - met
+   * - startup_slow, settled within 10 mV from a 20 us supply ramp
+       (``startup.t_up_us``)
+     - at most 22 us
+     - 19.90 (ff_cold)
+     - 19.91
+     - 19.93 (ss_hot)
      - extracted
      - met
    * - model_dc_gain, the model's fitted open-loop gain (``model.adm_db``)
      - at least 60 dB
      - 61.2 (ss_hot)
      - 65.1
-     - 66.3 (ff_cold)
+     - 66.1 (ff_cold)
      - model
      - met
 
 5.4 Rows still unmet
 --------------------
 
-Four rows of the specification and one project row are not met. Each is
-listed in the project's pending list with its best figure, and the attempts
-are recorded in wakefd design failures.
+One row of the specification is not met. It is listed in the project's
+pending list with its best figure, and the attempts are recorded in wakefd
+design failures.
 
 .. list-table::
    :header-rows: 1
@@ -357,30 +416,21 @@ are recorded in wakefd design failures.
    * - row
      - best figure
      - cause and attempts
-   * - cm_settle_gnd, cm_settle_vdd, cm_settle_vdd_ss_3v6
-     - 27.7, 35.9 and 31.5 ns at ss_hot
-     - each release from a rail kicks the ``vbn`` and ``vbp`` lines, and
-       their degenerated references return the charge in tens of ns; three
-       attempts of plan change C (wakefd design failures, section 5) and
-       the earlier line and bench attempts (sections 1 and 4)
    * - cm_error_mismatch
-     - 51.6 mV (seed 6); 39.0 mV in an attempt rejected for gain and THD
-     - the ``vbp`` and ``vbn`` references of the L = 0.5 um current sources
-       are too small for the ratio of the PMOS and NMOS families; three
-       attempts with worst-seed breakdowns (section 8)
-   * - model_agreement
-     - 39.7% at tt, 63.0% at ff_cold; 34.7% at tt in attempt 2
-     - the model has no bias lines, so it settles from the rails as fast as
-       from short kicks; four attempts (section 10)
+     - 27.9 mV (seed 17), 3 of 30 seeds over 20 mV
+     - the reference devices that must match the L = 0.5 um core devices
+       have an area that grows only with their current, and the supply
+       row leaves about 20 uA; attempts in sections 8 and 13
 
 6. Supply current and area
 ==========================
 
-The amplifier draws 4.94 mA from a 3.3 V supply at tt with no signal
+The amplifier draws 4.98 mA from a 3.3 V supply at tt with no signal
 (``supply``, sign-off run, extracted ``ota``). The model bench's fit of the
-supply current at the null point reads 4.92 mA at tt, 4.89 mA at ss_hot,
-4.87 mA at ss_cold and 4.96 mA at ff_cold (model bench runs, extracted
-``ota``).
+supply current at the null point reads 4.96 mA at tt, 4.88 mA at ss_hot,
+4.88 mA at ss_cold and 5.06 mA at ff_cold (model bench, sign-off run,
+extracted ``ota``). The current per branch is given in wakefd design
+review, section 9.9.
 
 The area of the drawn ``ota`` is taken from ``signoff run
 signoff/ota.toml``, which judges the drawn cell alone. The bias and the
@@ -396,16 +446,16 @@ cap_cmim.
      - area (um2)
      - source
    * - ``ota``, core and CMFB
-     - 49251 (214.3 um by 229.8 um)
+     - 58286 (253.6 um by 229.8 um)
      - drawn, ``ota.area_um2``
    * - ``bias``
-     - about 32000 (gate 1222, rppd 4285, cap_cmim 11300)
+     - about 71000 (gate 1568, rppd 3678, cap_cmim 41200)
      - estimate
    * - ``fbnet`` with its 2 pF loads
-     - about 13000 (rppd 2314, cap_cmim 4637)
+     - about 12000 (rppd 2314, cap_cmim 3648)
      - estimate
    * - wakefd
-     - about 94000
+     - about 141000
      - estimate
 
 7. Curves
@@ -445,10 +495,11 @@ Each figure names its bench, corner and netlist in its caption.
 .. figure:: plots/step_response.png
 
    Differential step of 0.8 V at the output (``step``, tt, extracted
-   ``ota``). The output reaches 1% of its final value in 52.5 ns and 0.1% in
-   278.9 ns on the rising step, 51.7 ns and 278.3 ns on the falling step.
-   The slow tail near 100 ns is the one of design review finding R7; no row
-   of the specification bounds it.
+   ``ota``). The output reaches 1% of its final value in 104.3 ns and 0.1%
+   in 211.5 ns on the rising step, 104.1 ns and 211.2 ns on the falling
+   step. The slow tail is the doublet of design review finding R7, which
+   the halved Cf and C1 of plan change D made larger (finding D-M2: 52.5
+   and 278.9 ns before); no row of the specification bounds it.
 
 .. figure:: plots/ota_layout.png
 
@@ -469,13 +520,19 @@ the figures are the amplifier's and its network's.
    * - figure
      - value
    * - input-referred density at 100 kHz
-     - 79.1 nV/sqrt(Hz)
+     - 79.2 nV/sqrt(Hz)
    * - input-referred density at 1 MHz
-     - 63.1 nV/sqrt(Hz)
-   * - output noise, 1 kHz to 29 MHz (the closed-loop bandwidth at tt)
-     - 296.7 uV rms
+     - 70.1 nV/sqrt(Hz)
+   * - output noise, 1 kHz to 29 MHz
+     - 383.0 uV rms
    * - the same referred to the input by the gain at 100 kHz
-     - 149.9 uV rms
+     - 193.5 uV rms
+
+Halving Cf and C1 in plan change D lowered the high-frequency feedback
+factor from about 0.24 to 0.19, so the noise gain above the network's
+corner rose. The density at 1 MHz rose from 63.1 to 70.1 nV/sqrt(Hz) and
+the output noise from 296.7 to 383.0 uV rms (``noise``, tt, extracted
+``ota``, before and after the change).
 
 The kit's rppd noise was checked against 4kTR in the same run (ratio 1.000).
 
@@ -489,7 +546,8 @@ together for OpenVAF, with the ports of the top's amplifier part (``vdd``,
 ``fbnet``. The model bench fits every parameter at the corner to the
 ``openloop`` (two loads), ``loop``, ``slew`` and ``cmerr`` benches on the
 transistors, then compares the ``settle`` bench on model and transistors.
-The fitted parameters at tt are listed below (model bench run, tt).
+The fitted parameters at tt are listed below (model bench, sign-off run,
+tt).
 
 .. list-table::
    :header-rows: 1
@@ -502,43 +560,44 @@ The fitted parameters at tt are listed below (model bench run, tt).
      - 1.98 mS
    * - rout
      - output resistance per side
-     - 0.905 MOhm
+     - 0.904 MOhm
    * - cout, cin
      - output and input capacitance per side
-     - 0.297 pF, 0.534 pF
+     - 0.410 pF, 0.510 pF
    * - fp2
      - second pole
-     - 814 MHz
+     - 805 MHz
    * - islew
      - largest differential output current
-     - 0.315 mA
+     - 0.314 mA
    * - gcm
      - common-mode transconductance per side
-     - 0.939 mS
+     - 1.24 mS
    * - icmup, icmdn
      - largest common-mode charging and discharging current per side
-     - 0.629 mA, 0.932 mA
+     - 0.645 mA, 0.508 mA
    * - fpcm
      - pole of the common-mode path
-     - 1038 MHz
+     - 338 MHz
    * - e0, k2
-     - common-mode error e0 + k2 vod^2 (rms residual 0.015 mV)
-     - -1.60 mV, -3.86 mV/V2
+     - common-mode error e0 + k2 vod^2 (rms residual 0.131 mV)
+     - 3.86 mV, -6.02 mV/V2
    * - vomax, vomin
      - output swing limits
-     - 2.42 V, 0.485 V
+     - 2.37 V, 0.482 V
    * - ibal
      - current an output keeps past its limits
-     - 0.780 mA
+     - 0.576 mA
    * - idd, riref
      - supply current, ``iref`` pin resistance
-     - 4.92 mA, 57.0 kOhm
+     - 4.96 mA, 57.0 kOhm
 
 The fitted open-loop gain gm rout is 65.1 dB at tt, 61.2 dB at ss_hot,
-65.5 dB at ss_cold and 66.3 dB at ff_cold, within 0.2 dB of ``openloop`` on
-the transistors. The model settles from the rails faster than the
-transistors at every corner, because the holds kick the bias lines and the
-model has none.
+66.1 dB at ss_cold and 66.1 dB at ff_cold, within 0.6 dB of ``openloop`` on
+the transistors. The model has no bias lines. With the lines driven by
+their followers, the transistors settle from the rails within 0.6 ns of
+their ideal-line figure, and the model agrees with them within 11% (model
+bench, sign-off run, extracted ``ota``).
 
 .. list-table::
    :header-rows: 1
@@ -548,21 +607,21 @@ model has none.
      - model, from ground / VDD (ns)
      - settle_err_pct
    * - tt
-     - 22.58 / 25.98
-     - 17.00 / 15.66
-     - 39.7
+     - 13.11 / 13.71
+     - 12.19 / 12.40
+     - 9.5
    * - ss_hot
-     - 27.73 / 35.87
-     - 21.72 / 20.96
-     - 41.6
+     - 15.08 / 15.39
+     - 14.98 / 14.57
+     - 5.3
    * - ss_cold
-     - 24.17 / 31.72
-     - 19.48 / 18.14
-     - 42.8
+     - 14.70 / 13.44
+     - 13.77 / 13.03
+     - 6.3
    * - ff_cold
-     - 18.93 / 33.08
-     - 14.03 / 12.23
-     - 63.0
+     - 11.32 / 12.82
+     - 10.34 / 11.42
+     - 10.9
 
 ``make records`` runs the longer sweeps on the model fitted at tt and
 records them, failures too, in ``doc/records/``: THD against output amplitude
@@ -625,12 +684,12 @@ datasheet stands for them.
 - Noise in the time domain: ngspice devices are silent in transient, so the
   noise is the ``.noise`` estimate of section 8 only.
 - Mismatch was run on ``cmerr`` (30 seeds, tt) and, outside CI, on
-  ``openloop`` (wakefd mismatch record); the other rows were not run under
-  mismatch.
+  ``openloop`` (wakefd mismatch record, where seeds 4, 11, 21 and 24 latch
+  open loop and three more read 57.9 to 59.8 dB); the other rows were not
+  run under mismatch.
 - The crossing corners (ff_hot, ss at 125 C and 3.6 V, ss_cold with best
   passives, ff_cold with worst passives) are recorded by ``make crossings``
-  on the schematic ``ota`` from before the layout, not on the extracted
-  cell.
+  on the extracted ``ota`` (wakefd crossings record) and gate nothing.
 - The model was compared with the transistors on the settling times only;
   its THD and common-mode error records are not compared with transistor
   runs beyond the ``cmerr`` fit and the ``thd`` bench at tt.

@@ -88,7 +88,10 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
      - the four pairs and their Rs as one common-centroid group, Rs of
        165 um2
      - ``make mismatch``
-     - open: the bench finds no null on 6 of 30 seeds (mismatch record)
+     - open: with the wider sensors of plan change D, seeds 4, 11, 21 and
+       24 latch open loop and three more read 57.9 to 59.8 dB (mismatch
+       record, extracted ``ota``); the bench now finds its null on every
+       seed
    * - 9
      - ``settle`` at ss_cold: the summing nodes rise to about 1.8 V while the
        outputs are held at VDD and the input tail leaves saturation
@@ -996,3 +999,122 @@ values in the settle bench's weighted sum.
      - 0.77
      - 0.157
      - 0.046
+
+9.8 Findings of the plan change and the runs that cover them
+------------------------------------------------------------
+
+The findings of the plan change's first review (D1 to D5) and of the
+review above are listed below with the circuit that was built for each and
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - no.
+     - finding
+     - as built
+     - covered by
+   * - D1
+     - sensor tails that track 1/Rs tilt the balance by 60 to 70 uA per side
+     - the tails keep their 0.3 mA from the reference family
+     - ``cm_error`` at every corner
+   * - D2
+     - the first draft's target could not give its 16 ns budget
+     - Rs 0.8 kOhm at twice the sensor width, Cf and C1 halved
+     - the settling rows at every corner, extracted
+   * - D3
+     - the line rule catches all six lines
+     - ``vbt``, ``vbp`` and ``vbn`` driven by flipped voltage followers,
+       ``vbi``, ``vbpc`` and ``vbnc`` left as landed with their residuals
+       measured
+     - ``settle`` prints every line's deviation at 12 ns and the weighted
+       sum with the sensitivities of section 9.7
+   * - D4
+     - the drivers did not fit the supply
+     - the followers draw 45, 50 and 86 uA at tt, paid for by the quiet
+       line at 25 uA and the ``vbt`` pull-down that the follower replaces
+     - ``supply_current`` at tt; one margin row per loop
+   * - D5
+     - the mismatch route needed current or gate charge
+     - the row is kept open with its budget and three attempts
+     - ``cm_error_mismatch`` over 30 seeds
+   * - S1
+     - the ``vbt`` follower loop at the plan's sizes had 39 deg
+     - the follower's internal node is loaded by an rppd that sets its
+       current and a local gain of about 7; every follower loop breaks at
+       its own shunt pin
+     - ``follower_loop_pm_vbt``, ``follower_loop_pm_vbp``,
+       ``follower_loop_pm_vbn``
+   * - S2
+     - the mismatch budget could not close the row
+     - the quiet line's family at L = 2 um; the row stays open
+     - ``cm_error_mismatch``
+   * - S3
+     - ``vbi`` and the halved ``vbpc`` pull-down
+     - ``vbi`` reference and ``vbpc`` pull-down kept at 50 uA
+     - ``settle`` line deviations
+   * - D-M1
+     - headroom of the new followers
+     - ``vbp`` follower with its body at its source, ``vbn`` follower of
+       200 um
+     - ``startup_fast``, ``startup_slow`` and ``powerup`` at every corner
+   * - D-M2
+     - the differential step's doublet
+     - accepted, stated in the datasheet
+     - ``step`` (datasheet runs)
+
+A driver whose reference senses the kicked line stores the line's error
+integral on its reference node, and returns it with the loop's own time
+constant. Two attempts showed it (wakefd design failures, section 12): with
+2.4 pF on the ``vbp`` reference node the line overshot by 27 mV at 10 ns
+after the release from VDD. The reference loops of ``vbp`` and ``vbt`` are
+therefore slow (1.4 to 2.2 MHz and 2.8 to 5.1 MHz crossovers, ``biasloop``)
+against follower loops of 37 to 191 MHz, so that each kick leaves well under
+a millivolt on the reference node.
+
+9.9 As built
+------------
+
+The supply current at tt of the built circuit is given per branch below,
+from the device currents at the operating point (scratch, schematic
+``ota``, tt, 4.98 mA in all; ``supply`` reads 4.98 mA on the extracted
+``ota``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current (uA)
+   * - PMOS sources, 2 It
+     - 2644
+   * - vcm-side sensor drains
+     - 1217
+   * - input tail
+     - 307
+   * - ``vbt`` replica and its follower
+     - 102 + 87
+   * - ``vbn`` reference and its follower
+     - 102 + 49
+   * - ``vbp`` reference and its follower
+     - 102 + 46
+   * - cascode gate diodes, followers and level shift
+     - 228
+   * - ``vbi`` reference
+     - 51
+   * - quiet line and the 20 uA reference
+     - 26 + 20
+   * - total
+     - 4981
+
+Two targets of the plan were not reached. The common-mode loop crosses over
+at 57.4 MHz at ss_hot (``loop``, sign-off run, extracted), not 66 MHz, so
+tau is about 2.8 ns there instead of 2.4 ns. Rs at 0.65 kOhm gave 65.2 MHz
+but 20.6 mV of ``cm_error`` at ff_cold (scratch, schematic, before the
+balance was centred), so Rs was kept at 0.8 kOhm. The common-mode load
+per side fell by about 0.13 pF, not 0.3 pF, to about 2.72 pF with the bench
+switches (the same measurement as section 9.3 on the extracted cell): the
+network fell from 0.41 to 0.25 pF, the drains and wiring of the drawn
+``ota`` stayed at 0.28 pF, and the wider sensors' gates added about
+0.04 pF. The switches were not made smaller. Both shortfalls left the settling rows met, at 15.4 ns at ss_hot and
+18.0 ns at ss_hot with 3.6 V, because the line drive costs at most 0.5 ns.

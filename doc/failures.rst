@@ -485,3 +485,139 @@ printed as ``fit_err_pct``. Runs without the fault converge within 2% as
 before and give the same figures. With the patch the model's gain reads
 48.0 dB at tt, 41.1 dB at ss_cold and 42.7 dB at ff_cold (model bench with
 the patch), and the fault is caught.
+
+12. Common-mode recovery, plan change D
+=======================================
+
+Plan change D (wakefd design review, section 9) makes the common-mode loop
+faster and drives the current-setting bias lines. Every attempt below was
+run with ``settle`` at the four corners and at ss_hot with 3.6 V. The
+ideal-line figure of each attempt comes from the same decks with every bias
+line driven by an ideal copy of itself (scratch, on a copy of the project),
+so that the loop's part and the lines' part of each miss can be told apart.
+Attempts 2 to 4 change only the bias block, so their ideal-line figure is
+that of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - t_gnd_ns / t_vdd_ns, tt, ss_hot, ss_cold, ff_cold
+     - ss_hot 3.6 V
+     - ideal lines, same order
+   * - 1
+     - sensors at 120 um and Rs 0.8 kOhm, Cf 0.25 pF and C1 0.5 pF, bias
+       as landed (``signoff sim``, extracted)
+     - 19.1 / 22.0, 23.6 / 29.2, 20.4 / 24.6, 15.9 / 30.8
+     - 23.7 / 26.9
+     - 13.5 / 13.3, 16.2 / 14.9, 14.9 / 13.3, 11.5 / 12.2; 16.2 / 17.6
+   * - 2
+     - attempt 1 with flipped voltage followers whose internal node is fed
+       by a current source, inside the loops of the ``vbp`` and ``vbn``
+       references (2.4 pF on each reference node), schematic
+     - tt only: 21.2 to 32.9 / 37.2 to 70.2 over five sizings
+     - not run
+     - as attempt 1
+   * - 3
+     - followers whose internal node is loaded by an rppd (local gain about
+       7) on ``vbt``, ``vbp`` and ``vbn``, reference nodes as in attempt 2,
+       schematic
+     - 12.5 / 22.7, 14.4 / 33.6, not run, not run
+     - 14.8 / 31.3
+     - as attempt 1
+   * - 4 (adopted)
+     - attempt 3 with 21 pF on the ``vbp`` reference node and 29 pF on the
+       ``vbt`` replica node, the quiet line at 25 uA (sign-off run,
+       extracted)
+     - 13.1 / 13.7, 15.1 / 15.4, 14.7 / 13.4, 11.3 / 12.8
+     - 15.5 / 18.0
+     - as attempt 1
+
+Cause of the misses of attempts 2 and 3. A follower fed by a current source
+has two low poles in its own loop when it drives several pF of gate, so the
+``vbp`` follower had 12 deg of margin and rang after the kick; the ``vbt``
+follower of the plan's sizes had 39 deg (wakefd design review, finding S1).
+An rppd load on the follower's internal node sets both the current and a
+local gain of about 7, which gives 66 to 95 deg at every corner. Attempt 3
+then missed from VDD because each reference senses its kicked line: during
+the 2 ns kick on ``vbp`` the reference node integrated the line's error,
+and the line overshot by 27 mV at 10 ns and decayed with the loop's own
+time constant. With 21 pF on that node the reference loop crosses over near
+2 MHz, so the stored error stays near a millivolt and the follower loops
+(37 to 191 MHz) return the charge alone. A fourfold cap on the ``vbt``
+replica node did the same for ``vbt`` (t_vdd at tt 18.1 ns with the old
+replica cap, 12.9 ns with the new one, schematic). A variant of attempt 4
+with the follower currents cut to about 30 uA (``vbp``, ``vbn``) and 80 uA
+(``vbt``) to save supply current read 20.0 / 35.1 ns at ss_hot (schematic),
+because the followers' currents fall with the supply at 3.0 V, so it was
+rejected and the quiet line was halved instead.
+
+The lines of attempt 4 cost at most 0.5 ns over the ideal-line figure
+(ss_hot from VDD, 15.4 against 14.9 ns; 18.0 against 17.6 ns at 3.6 V), and at several corners the real
+lines settle slightly faster than the ideal ones, because the small
+residuals of ``vbi`` and ``vbt`` have opposite signs. The weighted sum of the
+line deviations at 12 ns (``lines_gnd_mv``, ``lines_vdd_mv``) still reads
+8 to 45 mV, against the plan's 2 mV: most of it is the large ``vbpc`` and
+``vbnc`` kicks and the ``vbp`` kick that the followers are still returning
+at 12 ns, and it has decayed under the band by the settling time.
+
+Cause of a common-mode error found after attempt 4. In the landed circuit
+the ``vbp`` reference was a diode, so its NMOS copy ``xnc1`` ran with 2.1 V
+across it and gave 0.8% more current than its unit ratio. In the loop its
+drain sits at the reference node near 1.3 V, so It fell by 12 uA per side
+and ``cm_error`` read 19.4 mV at ff_cold (sign-off run, extracted) against
+the 16 mV target. The copy is now 2.5% wider than the unit ratio, the value
+that centres the error over the four corners (``cmerr``, schematic: 9.2 to
+19.3 mV at 48 um, 6.2 to 15.2 mV at 48.4 um, 3.7 to 11.8 mV at 48.8 um,
+3.3 to 8.4 mV at 49.2 um).
+
+13. Common-mode error over the mismatch seeds, plan change D
+============================================================
+
+The stronger sensors cut every line's sensitivity by about 30% (wakefd
+design review, section 9.7), so the error that the reference chain leaves
+under mismatch falls in proportion. The attempts below were run with
+``cmerr`` over the 30 seeds at tt on the extracted ``ota``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - worst of 30 seeds, sigma, seeds over 20 mV
+   * - 1
+     - sensors and Rs of plan change D, bias as landed
+     - 40.8 mV (seed 6), 11.4 mV, 12
+   * - 2
+     - attempt 1 with the quiet line's PMOS family (``xpq`` and its four
+       copies) at L = 2 um and four times the width, sixteen times the area
+     - 44.1 mV (seed 10), 10.1 mV, 10
+   * - 3
+     - attempt 2 with the sink degeneration at 0.35 V in the core and the
+       ``vbn`` reference and the ``vbnc`` diode raised to match
+     - 40.2 mV (seed 10), 9.4 mV, 9
+   * - 4 (adopted)
+     - the circuit of plan change D as built: the quiet line at 25 uA with
+       its family at L = 2 um, the followers inside the reference loops and
+       the ``vbp`` reference's copy 2.5% wide, which takes the systematic
+       error at tt from 8.7 to 3.2 mV
+     - 27.9 mV (seed 17), mean 10.5 mV, 3
+
+Attempt 3 was rejected, because it left ``dc_gain`` at 60.7 dB at ss_hot
+(``openloop``, extracted). Attempt 4 is the sign-off run of the adopted
+circuit. The remaining spread comes from the reference devices that must
+match the L = 0.5 um core devices at their current density (the ``vbn``
+reference, the ``vbp`` reference and the replica tail, 3 to 5 mV of sigma
+each by the review's per-device run), whose area grows only with their
+current, and the supply row leaves about 20 uA. The row stays open.
+
+The open-loop gain under mismatch got worse with the wider sensors (design
+review, finding 8). With the ``openloop`` bench closed at DC by a servo, so
+that it finds its null on every seed, seeds 4, 11, 21 and 24 have a negative
+gain at 10 Hz, so their outputs latch with the network removed, and three
+more seeds read 57.9 to 59.8 dB (mismatch record, extracted ``ota``). Each
+half cancels the differential signal only as well as its two pairs match,
+and the pairs now carry twice the transconductance. The closed loop hides
+it: ``cmerr`` closes its loop and gives a figure on every one of the same 30
+seeds. No fix was tried, and the item stays on the pending list.

@@ -37,10 +37,10 @@ gives their ports.
 
 | block  | ports, in order                                   | contents |
 |--------|---------------------------------------------------|----------|
-| bias   | vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbts   | 20 uA reference, degenerated copies, quiet copy line, cascode gate followers, `vbt` replica loop sensed at `vbts`, `vbi` tail reference |
+| bias   | vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbts vbps vbns vbtf vbpf vbnf | 20 uA reference, degenerated copies, quiet copy line, cascode gate followers, `vbi` tail reference, and `vbt`, `vbp` and `vbn` each driven by a flipped voltage follower inside its reference's loop; the references sense at `vbts`, `vbps`, `vbns` and the followers' shunts drive from `vbtf`, `vbpf`, `vbnf` |
 | ota    | vdd vss sump sumn outp outn senp senn vcm vbi vbp vbpc vbnc vbn vbt | the drawn core: PMOS input pair with body tied to source, tail, degenerated sources and sinks, cascodes, and the split CMFB (halves A and B, four rppd-degenerated NMOS pairs) |
-| fbnet  | inp inn sump sumn outp outn vss                   | Rin 100 kOhm with C1 1 pF, Rf 200 kOhm with Cf 0.5 pF, 2 pF loads |
-| wakefd | vdd vss iref vcm inp inn outp outn                | the three blocks joined, `senp` and `senn` tied to the outputs, `vbts` tied to `vbt` |
+| fbnet  | inp inn sump sumn outp outn vss                   | Rin 100 kOhm with C1 0.5 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads |
+| wakefd | vdd vss iref vcm inp inn outp outn                | the three blocks joined, `senp` and `senn` tied to the outputs, each bias sense and shunt pin tied to its line |
 
 ## 2. Results
 
@@ -54,63 +54,80 @@ signoff/wakefd.toml` at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C),
 ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). Every row simulates the
 drawn `ota` as extracted from its layout (capacitance only), with the bias and
 the feedback network as schematics with junction areas and estimated wire
-loads. The tt column and the worst value come from that one run. The last
-column but one gives the worst value of the same row from the last run on the
-schematic `ota`, with its estimated wire loads, before the core was drawn.
+loads. The tt column and the worst value come from that one run.
 
-| row | limit | tt | worst | at | netlist | schematic worst | status |
-|-----|-------|----|-------|----|---------|-----------------|--------|
-| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | extracted | 1.981 | met |
-| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.976 | ss_hot | extracted | 1.976 | met |
-| dc_gain (openloop.adm_db) | at least 60 dB | 65.1 | 61.1 | ss_hot | extracted | 61.2 | met |
-| pm_dm (loop.pm_dm_deg) | at least 60 deg | 88.1 | 87.7 | ff_cold | extracted | 87.6 | met |
-| pm_cm (loop.pm_cm_deg) | at least 45 deg | 87.3 | 86.2 | ff_cold | extracted | 85.2 | met |
-| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 22.6 | 27.7 | ss_hot | extracted | 30.2 | missed, pending |
-| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 26.0 | 35.9 | ss_hot | extracted | 45.4 | missed, pending |
-| cm_error (cmerr.err_mv) | at most 20 mV | 6.9 | 8.6 | ff_cold | extracted | 8.4 | met |
-| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 51.6 | 51.6 | tt, seed 6 | extracted | 49.4 | missed, pending |
-| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 28.8 | 22.0 | ss_hot | extracted | 20.9 | met |
-| supply_current (supply.idd_ma) | at most 5 mA | 4.94 | 4.94 | tt | extracted | 4.94 | met |
-| powerup (powerup.t_up_us) | at most 2 us | 0.99 | 1.02 | ss_hot | extracted | 1.02 | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | 39.7 | 63.0 | ff_cold | model against extracted | | missed, pending |
-| thd (thd.thd_dbc), stretch | at most -60 dBc | -86.1 | -63.9 | ss_hot | extracted | -62.6 | met |
-| cm_settle_gnd_fast, stretch | at most 15 ns | 22.6 | 22.6 | tt | extracted | 22.0 | missed |
-| cm_settle_vdd_fast, stretch | at most 15 ns | 26.0 | 26.0 | tt | extracted | 31.0 | missed |
-| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 31.5 | ss_hot, 3.6 V | extracted | 36.6 | missed, pending |
-| bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 68.0 | 65.9 | ff_cold | extracted | 66.1 | met |
-| model_dc_gain (project row, model.adm_db) | at least 60 dB | 65.1 | 61.2 | ss_hot | model | | met |
+| row | limit | tt | worst | at | netlist | status |
+|-----|-------|----|-------|----|---------|--------|
+| function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | extracted | met |
+| function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.976 | ss_hot | extracted | met |
+| dc_gain (openloop.adm_db) | at least 60 dB | 65.0 | 61.1 | ss_hot | extracted | met |
+| pm_dm (loop.pm_dm_deg) | at least 60 deg | 85.7 | 85.1 | ff_cold | extracted | met |
+| pm_cm (loop.pm_cm_deg) | at least 45 deg | 78.2 | 75.9 | ff_cold | extracted | met |
+| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 13.1 | 15.1 | ss_hot | extracted | met |
+| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 13.7 | 15.4 | ss_hot | extracted | met |
+| cm_error (cmerr.err_mv) | at most 20 mV | 3.2 | 8.5 | ss_cold | extracted | met |
+| cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 27.9 | 27.9 | tt, seed 17 | extracted | missed, pending |
+| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 23.7 | 18.6 | ss_hot | extracted | met |
+| supply_current (supply.idd_ma) | at most 5 mA | 4.98 | 4.98 | tt | extracted | met |
+| powerup (powerup.t_up_us) | at most 2 us | 1.20 | 1.32 | ss_cold | extracted | met |
+| model_agreement (model.settle_err_pct) | at most 20 % | 9.5 | 10.9 | ff_cold | model against extracted | met |
+| thd (thd.thd_dbc), stretch | at most -60 dBc | -84.1 | -62.5 | ss_hot | extracted | met |
+| cm_settle_gnd_fast, stretch | at most 15 ns | 13.1 | 13.1 | tt | extracted | met |
+| cm_settle_vdd_fast, stretch | at most 15 ns | 13.7 | 13.7 | tt | extracted | met |
+| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 18.0 | ss_hot, 3.6 V | extracted | met |
+| bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 88.5 | 88.3 | ss_hot | extracted | met |
+| bias_loop_pm_vbp (project row, biasloop.pm_vbp_deg) | at least 60 deg | 89.1 | 88.9 | ss_hot | extracted | met |
+| bias_loop_pm_vbn (project row, biasloop.pm_vbn_deg) | at least 60 deg | 85.4 | 84.7 | ss_hot | extracted | met |
+| follower_loop_pm_vbt (project row, biasloop.pm_vbtf_deg) | at least 60 deg | 71.2 | 65.8 | ff_cold | extracted | met |
+| follower_loop_pm_vbp (project row, biasloop.pm_vbpf_deg) | at least 60 deg | 81.4 | 71.1 | ff_cold | extracted | met |
+| follower_loop_pm_vbn (project row, biasloop.pm_vbnf_deg) | at least 60 deg | 80.7 | 77.5 | ff_cold | extracted | met |
+| startup_fast (project row, startup.t_up_us, 100 ns ramp) | at most 2 us | 0.75 | 0.86 | ss_cold | extracted | met |
+| startup_slow (project row, startup.t_up_us, 20 us ramp) | at most 22 us | 19.91 | 19.93 | ss_hot | extracted | met |
+| model_dc_gain (project row, model.adm_db) | at least 60 dB | 65.1 | 61.2 | ss_hot | model | met |
 
 signoff prints these rows as met or missed "on the schematic", because the
 bias and the network in each deck are schematics. The decks of the run hold
-the extracted `ota` subcircuit in place of
-the schematic one.
+the extracted `ota` subcircuit in place of the schematic one.
 
 The settle bench holds each output within 50 mV of its rail before each
 release. The held levels beside the settling rows are given in the next
 table, as the larger distance of either output from its rail over the last
-10% of each hold, with the weighted sum of the six bias lines' deviations
-12 ns after each release (`settle`, same run, extracted `ota`).
+10% of each hold, with the settling time of the same decks when every bias
+line is driven by an ideal copy of itself (a diagnostic on a copy of the
+project, extracted `ota`) and the weighted sum of the six bias lines'
+deviations 12 ns after each release (`settle`, same run, extracted `ota`).
 
-| corner | t_gnd_ns | t_vdd_ns | held gnd / vdd (mV) | line sum at 12 ns, gnd / vdd (mV) |
-|--------|----------|----------|---------------------|-----------------------------------|
-| tt | 22.6 | 26.0 | 24.1 / 24.8 | 81 / 146 |
-| ss_hot | 27.7 | 35.9 | 36.6 / 38.2 | 104 / 154 |
-| ss_cold | 24.2 | 31.7 | 20.9 / 30.7 | 80 / 123 |
-| ff_cold | 18.9 | 33.1 | 17.5 / 17.2 | 64 / 140 |
-| ss_hot, 3.6 V | 27.8 | 31.5 | 33.2 / 36.7 | 106 / 199 |
+| corner | t_gnd_ns | t_vdd_ns | ideal lines, gnd / vdd (ns) | held gnd / vdd (mV) | line sum at 12 ns, gnd / vdd (mV) |
+|--------|----------|----------|-----------------------------|---------------------|-----------------------------------|
+| tt | 13.1 | 13.7 | 13.5 / 13.3 | 24.1 / 24.7 | 11 / 21 |
+| ss_hot | 15.1 | 15.4 | 16.2 / 14.9 | 36.6 / 38.1 | 32 / 28 |
+| ss_cold | 14.7 | 13.4 | 14.9 / 13.3 | 20.9 / 30.7 | 12 / 15 |
+| ff_cold | 11.3 | 12.8 | 11.5 / 12.2 | 17.5 / 17.2 | 8 / 23 |
+| ss_hot, 3.6 V | 15.4 | 18.0 | 16.2 / 17.6 | 33.2 / 36.6 | 24 / 44 |
 
-The drawn `ota` settles faster from VDD than the schematic did at tt and at
-both slow corners, and 8.9 ns slower at ff_cold. The cause of the difference
-was not analysed.
+The common-mode loop is made faster by sensors twice as wide with Rs at
+0.8 kOhm and by a smaller common-mode load, and the lines `vbt`, `vbp` and
+`vbn` are driven by flipped voltage followers inside the loops of their
+references (wakefd design review, section 9). The lines now cost at most
+0.5 ns over the ideal-line figure. The line sum at 12 ns is still large,
+mostly from the cascode lines `vbpc` and `vbnc` and the `vbp` kick that its
+follower is still returning, and it has decayed under the band by the time
+the common mode settles. The common-mode loop crosses 0 dB at 72.5 MHz at tt
+and 57.4 MHz at ss_hot (`loop`, same run), short of the 66 MHz that the plan
+set at ss_hot. The first schematic `ota` of the earlier plan settled 8.9 ns
+slower from VDD at ff_cold once drawn; that difference came from the
+undriven lines, whose residuals partly cancelled each other by different
+amounts in the two netlists. With the lines driven, the drawn `ota` settles
+within 2.1 ns of the schematic at every corner (schematic, scratch, before
+the last trim of the `vbp` reference's copy: 12.6 / 13.2, 14.4 / 15.3,
+14.2 / 12.8 and 10.9 / 14.9 ns at tt, ss_hot, ss_cold and ff_cold) and at
+most 0.6 ns slower than its ideal-line figure. At ff_cold from VDD the
+schematic is now the slower one.
 
-The common-mode loop crosses 0 dB at 54.8 MHz and the differential loop at
-27.1 MHz (`loop`), and the `vbt` replica loop at 14.7 MHz (`biasloop`), all
-at tt in the same run. The settling rows miss because the
-`vbp` and `vbn` lines are kicked at each release and their degenerated diode
-references return the charge in tens of ns; the mismatch row misses because
-the references of the L = 0.5 um current sources are small. The causes and
-the recorded attempts are in wakefd design failures, and every unmet row is
-listed in `signoff/pending`.
+The mismatch row misses because the reference devices that must match the
+L = 0.5 um core devices have an area that grows only with their current.
+The causes and the recorded attempts are in wakefd design failures, and
+every unmet row is listed in `signoff/pending`.
 
 ## 3. Layout
 
@@ -139,10 +156,10 @@ judges the drawn cell alone.
 
 | item | figure |
 |------|--------|
-| area (ota.area_um2) | 49251 um2 (214.3 um by 229.8 um) |
+| area (ota.area_um2) | 58286 um2 (253.6 um by 229.8 um) |
 | DRC, the kit's KLayout deck (antenna and density rules not run) | no violation |
 | LVS | 37 devices and 15 ports match |
-| ota_dc_gain (openloop.adm_db, extracted `ota`, schematic bias, 2 pF loads), at least 60 dB | 65.05 tt, 61.14 ss_hot, 65.51 ss_cold, 66.08 ff_cold, met |
+| ota_dc_gain (openloop.adm_db, extracted `ota`, schematic bias, 2 pF loads), at least 60 dB | 65.00 tt, 61.08 ss_hot, 65.50 ss_cold, 66.03 ff_cold, met |
 | fault substrate_tie, caught by the kit's LU.b in DRC | caught |
 
 `layout/rules.py` measures two of the kit's rules on the drawn GDS in the
@@ -156,9 +173,8 @@ margin of each rule and fails on a violation or an unreadable file.
 | LU.b, within 20 um of a substrate tie | 4.30 |
 | M1.e, 0.22 um beside a Metal1 line wider than 0.3 um | 0.12 |
 | M2.e to M4.e, 0.24 um beside a line wider than 0.39 um | 0.16 |
-| M3.f, 0.6 um where width and run pass 10 um | 0.40 |
 | M1.f, M2.f | no line wider than 10 um |
-| M4.f, M5.e, M5.f | no space under twice the rule beside a wide line |
+| M3.f, M4.f, M5.e, M5.f | no space under twice the rule beside a wide line |
 | TopMetal2 | not drawn |
 
 The sign-off extracts capacitance only. `make rc` runs the DC and loop
