@@ -12,7 +12,7 @@ xn0   iref  iref  dn0   vss   sg13_hv_nmos  w=9.6u l=2u   ng=2   ; 20 uA, 2/5 of
 xrn0  dn0   vss   vss   rppd  w=2u   l=76.8u                      ; 10 kohm, 0.2 V
 
 * NMOS copies of the reference, degenerated like it
-xnc1  rp    iref  dc1   vss   sg13_hv_nmos  w=49.2u l=2u  ng=8   ; 102.5 uA into the vbp reference, centres the output common mode
+xnc1  rp    iref  dc1   vss   sg13_hv_nmos  w=49.2u l=2u  ng=8   ; 102 uA into the vbp reference, 2.5% over the unit ratio to centre the output common mode
 xrc1  dc1   vss   vss   rppd  w=10u  l=76.8u
 xnc2  vbi   iref  dc2   vss   sg13_hv_nmos  w=24u  l=2u   ng=4   ; 50 uA into the vbi reference
 xrc2  dc2   vss   vss   rppd  w=5u   l=76.8u
@@ -35,8 +35,8 @@ xprc  rp    pcr   pr    vdd   sg13_hv_pmos  w=56u  l=1u   ng=4   ; core cascode 
 * vbp drive, a PMOS flipped voltage follower inside the reference loop
 * The release from VDD pulls 214 fC out of vbp in 2 ns as the sources leave
 * triode, and the reference senses the kicked line. rp is made slow, so that
-* the error it integrates during the kick stays under a millivolt, and the
-* follower loop returns the charge. Its gain is set by xpfl, so that px keeps
+* the reference node stores little of the line's error during the kick, and
+* the follower loop returns the charge. Its gain is set by xpfl, so that px keeps
 * the second pole above the local crossover.
 xcrp  vdd   rp    cap_cmim  w=120u l=120u                         ; 21 pF, reference loop crossover 1.4 to 2.2 MHz
 xpfl  px    vss   vss   rppd  w=1u   l=140u                        ; 36 kohm, 45 uA at tt
@@ -90,7 +90,7 @@ xnrc  rn    ncr   nr    vss   sg13_hv_nmos  w=28u  l=1u   ng=4   ; core cascode 
 xcrn  rn    vss   cap_cmim  w=40u  l=40u                          ; 2.4 pF, reference loop crossover 10 to 17 MHz
 xnfl  vdd   nx    vss   rppd  w=1u   l=140u                        ; 36 kohm, 50 uA at tt
 xnf   nx    rn    vbn   vss   sg13_hv_nmos  w=200u l=0.5u ng=20  ; follower, wide so that rn leaves xp1c in saturation at ss_hot
-xnsh  vbnf  nx    vss   vss   sg13_hv_nmos  w=1u   l=1u   ng=1   ; shunt, strong downward, leaves xnf 0.2 to 0.5 V of Vds
+xnsh  vbnf  nx    vss   vss   sg13_hv_nmos  w=1u   l=1u   ng=1   ; shunt, strong downward, leaves xnf 0.14 to 0.52 V of Vds
 
 * NMOS cascode gate, replica diode and PMOS follower
 xncd  ncr   ncr   dncd  vss   sg13_hv_nmos  w=1u   l=1u   ng=1   ; 25 uA, sized for the cascodes' real threshold, sink Vds near 0.45 V
@@ -111,7 +111,7 @@ xrt   rt    vbts  vss   vss   sg13_hv_nmos  w=48u  l=1u   ng=4   ; two sensor ta
 * above the local crossover and no slow doublet stores the kick.
 xrfl  vdd   fx    vss   rppd  w=1u   l=96u                        ; 25 kohm, 86 uA at tt, local loop gain about 7
 xrf   fx    ra    vbt   vss   sg13_hv_nmos  w=40u  l=0.5u ng=8   ; follower pole well above the replica loop crossover
-xrsh  vbtf  fx    vss   vss   sg13_hv_nmos  w=6u   l=1u   ng=1   ; shunt, gate near 1.2 V leaves xrf 0.29 to 0.39 V of Vds
+xrsh  vbtf  fx    vss   vss   sg13_hv_nmos  w=6u   l=1u   ng=1   ; shunt, gate near 1.15 V leaves xrf 0.24 to 0.41 V of Vds
 
 * bypass
 xcbp  vdd   vbp   cap_cmim  w=30u  l=30u

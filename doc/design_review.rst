@@ -48,7 +48,7 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
      - serious
      - Ip = 0.6 mA and Rs near 1.2 kOhm, CL = 3.0 pF in the budget
      - ``cm_settle_gnd`` and ``cm_settle_vdd`` at every corner
-     - missed, see finding 4
+     - met after plan change D, 15.1 ns worst (ss_hot, extracted)
    * - 4
      - release from either rail kicks the bias lines, which recover in 20 to
        50 ns
@@ -57,8 +57,8 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
        insufficient in simulation, the drive of plan change B failed review
      - ``settle`` prints the peak disturbance of ``vbn``, ``vbp`` and
        ``vbt``
-     - open after plan change C: 51 mV on ``vbn`` and 85 mV on ``vbp`` at
-       tt, settling 22.0 ns and 31.0 ns at tt
+     - met after plan change D (section 9): 13.1 ns and 13.7 ns at tt,
+       15.4 ns worst, extracted
    * - 5
      - ``cm_error_mismatch``: the PMOS to NMOS family ratio of small
        reference devices moves both outputs
@@ -98,7 +98,7 @@ revision, at the corners tt, ss_hot, ss_cold and ff_cold.
      - moderate
      - none; the recovery is part of the measured settling time
      - ``cm_settle_vdd`` at ss_cold
-     - missed with the other settling rows
+     - met after plan change D, 13.4 ns at ss_cold, extracted
    * - 10
      - polarities, current balance, headroom, start-up, vcm and iref source
        impedances, pm_cm at ff_cold, the reading of the folding node, CI time
@@ -129,8 +129,8 @@ blocks it names.
      - serious
      - project row ``cm_settle_vdd_ss_3v6`` (ss_hot with vdd = 3.6), which
        must hold extracted
-     - ``settle`` at ss_hot, 3.6 V: 147.7 ns on the schematic, still open and
-       listed
+     - ``settle`` at ss_hot, 3.6 V: met after plan change D, 18.0 ns,
+       extracted
    * - 12
      - the input tail shared ``vbp`` with the degenerated sources, so its
        current would move about 10% at ss_hot
@@ -282,13 +282,14 @@ stated.
      - serious
      - quiet copy line, L = 0.5 um sources and sinks; a driver inside a loop
        around the reference is not built
-     - ``settle`` prints every line's deviation at 12 ns; open, -49 mV on
-       ``vbp`` and +18 mV on ``vbn`` at tt
+     - ``settle`` prints every line's deviation at 12 ns; closed by the
+       followers of plan change D (section 9)
    * - R5
      - the class-A loop is at its limit with ideal lines
      - serious
      - CL, Ip and Vr unchanged; no class-AB boost was planned
-     - the three settling rows, open (wakefd design failures, section 5)
+     - the three settling rows, met after plan change D (wakefd design
+       failures, section 12)
    * - R6
      - +7 mV systematic offset from the sensors' drain asymmetry
      - serious
@@ -390,14 +391,15 @@ and who worked cases by hand and with small simulations of single devices.
      - serious
      - measured at the rails at all five cases before adoption; the ``vbp``
        and ``vbn`` drivers need a plan of their own
-     - the three settling rows, open with 22.0 to 45.4 ns
+     - the three settling rows, met after plan change D
    * - C2
      - the ``vbt`` residual at 12 ns comes from the replica loop, which
        senses the kicked line
      - serious
      - not built: a twin follower's offset reaches ``vbt``, at 5.6 mV of
        output common mode per mV, and the mismatch row
-     - ``settle`` deviation of ``vbt``: 4 to 10 mV at 12 ns, open
+     - ``settle`` deviation of ``vbt``: closed in plan change D by a slow
+       replica loop and a follower loop, 1.6 mV at 12 ns at ss_hot
    * - C3
      - L = 0.5 um references double their Vth sigma, so the worst of 30
        seeds is near 24 mV or more

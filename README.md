@@ -236,7 +236,8 @@ compiled by OpenVAF. The command bench `model` (`model/bench.py`) fits its
 parameters at each corner to the `openloop`, `loop`, `slew` and `cmerr`
 benches on the extracted `ota`, then runs `settle` on the model and on the
 transistors. Its fit is in `model/fit.py`, tested by `tests/test_fit.py`. The
-model meets its gain row but not `model_agreement` (datasheet, section 9).
+model meets its gain row and `model_agreement`, within 10.9% of the
+transistors' settling times at every corner (datasheet, section 9).
 `make records` and `make plots` run the model bench as well; both exit
 non-zero while a row of the runs they make is missed, and say which in
 their records.
@@ -247,6 +248,6 @@ then fail. The figures below are those of the faulty copy at tt.
 
 | fault | patch | slip | caught by |
 |-------|-------|------|-----------|
-| sensor_polarity | `tests/faults/sensor_polarity.patch` | the drains of one CMFB sensor pair swapped, so that it feeds back with the wrong sign | `function_tt`: gain -0.003 V/V (sign-off run) |
-| bias_ratio | `tests/faults/bias_ratio.patch` | the degeneration of the NMOS cascode-bias diode at 7 um instead of 70 um | `model_dc_gain`: 48.0 dB at tt, 41.1 dB at ss_cold, 42.7 dB at ff_cold (model bench with the patch); `openloop` 48.0 dB at tt on the transistors |
+| sensor_polarity | `tests/faults/sensor_polarity.patch` | the drains of one CMFB sensor pair swapped, so that it feeds back with the wrong sign | `function_tt`: gain -0.001 V/V (sign-off run) |
+| bias_ratio | `tests/faults/bias_ratio.patch` | the degeneration of the NMOS cascode-bias diode at 20 um instead of 70 um | `model_dc_gain`: 51.3 to 56.7 dB over the four corners (sign-off run); `openloop` 56.1 dB at tt on the transistors with the patch |
 | substrate_tie | `tests/faults/substrate_tie.patch` | the CMFB sensor row's tie strip drawn over its first 3 um | `drc` of `signoff/ota.toml` (LU.b) |
