@@ -638,20 +638,21 @@ model fitted at tt).
    * - record
      - figure
    * - THD at 1 MHz against output amplitude
-     - -134.9 dBc at 0.2 Vpp, -101.5 at 0.8 Vpp, -69.4 at 1.6 Vpp, -41.5 at
+     - -124.2 dBc at 0.2 Vpp, -92.1 at 0.8 Vpp, -61.0 at 1.6 Vpp, -35.6 at
        2.4 Vpp
    * - THD at 1.6 Vpp against frequency
-     - -71.9 dBc at 100 kHz, -69.4 at 1 MHz, -62.5 at 5 MHz, -47.2 at 10 MHz
+     - -64.5 dBc at 100 kHz, -61.0 at 1 MHz, -58.6 at 5 MHz, -47.3 at 10 MHz
    * - long spectrum, 1 MHz at 1.6 Vpp
-     - THD -69.4 dBc, highest spur -70.0 dBc (third harmonic)
+     - THD -61.0 dBc, highest spur -61.6 dBc (third harmonic)
    * - common-mode error within 0.8 V of swing
-     - -6.87 mV at source common mode 0.9 V, -5.80 mV at 1.2 V, -4.74 mV at
+     - -2.30 mV at source common mode 0.9 V, +2.63 mV at 1.2 V, +3.44 mV at
        1.5 V
 
-The model's common-mode error follows the transistors' (6.90, 5.87 and
-4.86 mV on the extracted ``ota``, same model bench run), although e0 and k2
-are fitted at 1.2 V alone. Its THD at 1 MHz and 1.6 Vpp is 17 dB worse than
-the transistors' -86.1 dBc at tt (``thd``, sign-off run): the model's
+The model's common-mode error stays within 3.5 mV over the three source
+common modes, where the transistors' worst is 3.2 mV at tt (``cmerr``,
+sign-off run, extracted ``ota``), although e0 and k2 are fitted at 1.2 V
+alone. Its THD at 1 MHz and 1.6 Vpp is 23 dB worse than the transistors'
+-84.1 dBc at tt (``thd``, sign-off run): the model's
 nonlinearity is its tanh limits, fitted to the slew and the kicks, so its THD
 records bound the model rather than the amplifier.
 

@@ -179,9 +179,9 @@ margin of each rule and fails on a violation or an unreadable file.
 
 The sign-off extracts capacitance only. `make rc` runs the DC and loop
 benches on `ota` extracted with wire resistance as well (wakefd rc record):
-`openloop` gives 64.4 dB at tt and 60.5 dB at ss_hot, `cmerr` 10.4 mV and
-8.2 mV, and `loop` about 87.9 deg (tt) and 88.2 deg (ss_hot) of margin in
-both the differential and the common-mode loop. `settle` does not finish on that netlist within signoff's
+`openloop` gives 64.4 dB at tt and 60.5 dB at ss_hot, `cmerr` 5.8 mV and
+4.3 mV, and `loop` 85.5 and 85.9 deg of differential margin and 79.1 and
+80.8 deg of common-mode margin at tt and ss_hot. `settle` does not finish on that netlist within signoff's
 30 minutes for a run, so the settling rows were not run with wire resistance.
 
 The planted fault `substrate_tie` (`tests/faults/substrate_tie.patch`) draws
