@@ -516,7 +516,7 @@ that of attempt 1.
      - attempt 1 with flipped voltage followers whose internal node is fed
        by a current source, inside the loops of the ``vbp`` and ``vbn``
        references (2.4 pF on each reference node), schematic
-     - tt only: 21.2 to 32.9 / 37.2 to 70.2 over five sizings
+     - tt only: 20.8 to 32.9 / 37.2 to 70.2 over five sizings
      - not run
      - as attempt 1
    * - 3
