@@ -356,8 +356,9 @@ def thd_spectrum(runs, out):
 def step_response(runs, out):
     options = post_options("step")
     rise, fall = options["rise"], options["fall"]
-    expected = options["gain"] * options["step"]
     run = Run(runs, "step", "tt")
+    source = run.figure("input_step_v")
+    expected = options["gain"] * source
     time, inp, inn, outp, outn = run.columns(
         "step.txt", ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"])
     output = outp - outn
@@ -393,8 +394,8 @@ def step_response(runs, out):
         bottom.legend(loc="lower right" if name == "rising" else "upper right")
     axes[0, 0].legend(loc="center right")
     axes[1, 0].set_xlim(-20, 500)
-    figure.suptitle(f"Differential step response, {options['step']:g} V in, "
-                    f"{expected:g} V out, around a source common mode of 1.2 V")
+    figure.suptitle(f"Differential step response, {source:.3g} V in, "
+                    f"{expected:.3g} V out, around a source common mode of 1.2 V")
     caption(figure, f"bench step at {run.conditions()}; {run.netlist()}; "
                     f"100 ps input edges, 100 ohm per side")
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
 BANDS = [("1pct", 0.01), ("01pct", 0.001)]
-COLUMNS = ["time", "v(outp)", "v(outn)"]
+COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 
 
 # samples from start to stop, and the level and spread of their last 10%
@@ -28,34 +28,32 @@ def level(time, output, start, stop, label):
 def main():
     parser = waveform.Parser(
         description="Settling time of outp - outn to 1% and 0.1% of the step "
-        "after a step up and a step down, and the size of each step.")
+        "after a step up and a step down, the worse 0.1% time of the two, and "
+        "the size of each step. The input step is read from v(inp) - v(inn).")
     parser.add_argument(
         "file",
         help="wrdata file, relative to $SIGNOFF_DIR when set; columns by "
-        "header name: time, v(outp), v(outn)")
+        "header name: time, v(inp), v(inn), v(outp), v(outn)")
     parser.add_argument("--rise", type=float, required=True, metavar="T1",
                         help="start of the rising input edge (s)")
     parser.add_argument("--fall", type=float, required=True, metavar="T2",
                         help="start of the falling input edge (s); the falling "
                         "window runs to the end of the record")
-    parser.add_argument("--step", type=float, required=True,
-                        help="differential input step (V)")
     parser.add_argument("--gain", type=float, default=2.0,
                         help="closed-loop gain (V/V), default 2")
     parser.add_argument("--tolerance", type=float, default=0.02,
-                        help="largest error of each output step from gain x step, "
-                        "as a fraction of gain x step, default 0.02")
+                        help="largest error of each output step from gain x input "
+                        "step, as a fraction of gain x input step, default 0.02")
     args = parser.parse_args()
 
-    for option in ("step", "gain", "tolerance"):
+    for option in ("gain", "tolerance"):
         if not getattr(args, option) > 0:
             waveform.fail(f"--{option} must be positive")
-    expected = args.gain * args.step
-    finest = min(fraction for name, fraction in BANDS) * expected
 
     names, data = waveform.read(args.file, len(COLUMNS))
     columns = waveform.locate(args.file, names, COLUMNS)
     time = data[:, columns["time"]]
+    source = data[:, columns["v(inp)"]] - data[:, columns["v(inn)"]]
     output = data[:, columns["v(outp)"]] - data[:, columns["v(outn)"]]
 
     # before the step, after the rise, after the fall
@@ -67,6 +65,19 @@ def main():
                       f"{args.fall:g} s")
     spans = {"start": (time[0], args.rise), "rise": (args.rise, args.fall),
              "fall": (args.fall, time[-1])}
+    # the input's level in each window, by its median so that a sample on the next edge
+    # does not move it
+    inputs = {}
+    for label, (start, stop) in spans.items():
+        inside = (time >= stop - 0.1 * (stop - start)) & (time <= stop)
+        inputs[label] = np.median(source[inside])
+    size = inputs["rise"] - inputs["start"]
+    if not size > 0 or abs(inputs["fall"] - inputs["start"]) > 1e-3 * size:
+        waveform.fail(f"v(inp) - v(inn) goes from {inputs['start']:.4g} V to "
+                      f"{inputs['rise']:.4g} V and back to {inputs['fall']:.4g} V, "
+                      f"not a step up and back down")
+    expected = args.gain * size
+    finest = min(fraction for name, fraction in BANDS) * expected
     windows = {}
     levels = {}
     for label, (start, stop) in spans.items():
@@ -86,7 +97,7 @@ def main():
         if abs(error) > args.tolerance * expected:
             waveform.fail(f"{label} step of outp - outn is {steps[label]:.4g} V, "
                           f"{error * 1e3:.4g} mV from {sign * expected:.4g} V "
-                          f"(gain {args.gain:g} x step {sign * args.step:g} V), more "
+                          f"(gain {args.gain:g} x input step {sign * size:.4g} V), more "
                           f"than --tolerance {args.tolerance:g}")
 
     # last exit from each band about the level that follows the edge
@@ -99,7 +110,10 @@ def main():
             crossing = waveform.last_outside(time[inside], output[inside] - levels[label], band)
             settling = 0.0 if crossing is None else crossing - edge
             figures.append((f"{prefix}{name}_ns", settling * 1e9))
-    figures += [("final_v", levels["rise"]), ("step_v", steps["rise"]),
+    # the worse edge for the settling row
+    finest_times = [value for name, value in figures if name.endswith("01pct_ns")]
+    figures.append(("t_settle_ns", max(finest_times)))
+    figures += [("input_step_v", size), ("final_v", levels["rise"]), ("step_v", steps["rise"]),
                 ("fall_step_v", steps["fall"])]
     waveform.report(figures)
 

@@ -11,7 +11,7 @@ RISE, FALL, END = 100e-9, 2100e-9, 4100e-9
 TIME = np.linspace(0.0, END, 41001)
 STEP = 0.4
 OUTPUT = 2 * STEP
-OPTIONS = ["--rise", RISE, "--fall", FALL, "--step", STEP]
+OPTIONS = ["--rise", RISE, "--fall", FALL]
 
 
 def first_order(tau):
@@ -34,8 +34,10 @@ def crossing(shape, fraction):
     return low
 
 
-# the output difference goes up by size along rise_shape, then back down
-def record(rise_shape, fall_shape, size=OUTPUT, offset=0.003, end=END):
+# the output difference goes up by size along rise_shape, then back down,
+# after an input step of source_step from source_low
+def record(rise_shape, fall_shape, size=OUTPUT, offset=0.003, end=END, source_step=STEP,
+           source_low=0.0):
     time = TIME[TIME <= end]
     since_rise = np.clip(time - RISE, 0.0, None)
     since_fall = np.clip(time - FALL, 0.0, None)
@@ -43,7 +45,7 @@ def record(rise_shape, fall_shape, size=OUTPUT, offset=0.003, end=END):
     differential = np.where(time < RISE, offset, high)
     differential = np.where(time >= FALL,
                             high - size * (1 - fall_shape(since_fall)), differential)
-    source = np.where((time >= RISE) & (time < FALL), STEP, 0.0)
+    source = source_low + np.where((time >= RISE) & (time < FALL), source_step, 0.0)
     cm = 1.65 + 0.02 * np.exp(-since_rise / 30e-9) * (time >= RISE)
     return [time, 1.2 + source / 2, 1.2 - source / 2, cm + differential / 2, cm - differential / 2]
 
@@ -61,6 +63,9 @@ def test_first_order(measure, tau_rise, tau_fall):
                                                                    rel=0.01)
         assert result.figures[f"{prefix}01pct_ns"] == pytest.approx(tau * math.log(1000) * 1e9,
                                                                     rel=0.01)
+    assert result.figures["t_settle_ns"] == pytest.approx(
+        max(tau_rise, tau_fall) * math.log(1000) * 1e9, rel=0.01)
+    assert result.figures["input_step_v"] == pytest.approx(STEP, abs=1e-9)
     assert result.figures["final_v"] == pytest.approx(0.803, abs=1e-6)
     assert result.figures["step_v"] == pytest.approx(OUTPUT, abs=1e-6)
     assert result.figures["fall_step_v"] == pytest.approx(-OUTPUT, abs=1e-6)
@@ -81,6 +86,7 @@ def test_two_time_constants(measure):
     assert result.figures["t_01pct_ns"] == pytest.approx(299.6, rel=0.01)
     assert result.figures["t_fall_1pct_ns"] == pytest.approx(20.0, rel=0.01)
     assert result.figures["t_fall_01pct_ns"] == pytest.approx(80.5, rel=0.01)
+    assert result.figures["t_settle_ns"] == result.figures["t_01pct_ns"]
 
 
 def test_ringing_step(measure):
@@ -101,6 +107,29 @@ def test_ringing_step(measure):
 ])
 def test_wrong_step_fails(measure, failed, size, words):
     failed(step(measure, record(first_order(6e-9), first_order(6e-9), size=size)), words)
+
+
+def test_full_scale_step(measure):
+    # -0.4 V to +0.4 V in, -0.8 V to +0.8 V out: the input step is read from the record
+    data = record(first_order(6e-9), first_order(12e-9), size=1.6, offset=-0.8,
+                  source_step=0.8, source_low=-0.4)
+    result = step(measure, data)
+    assert result.code == 0, result.stderr
+    assert result.figures["input_step_v"] == pytest.approx(0.8, abs=1e-9)
+    assert result.figures["step_v"] == pytest.approx(1.6, abs=1e-6)
+    assert result.figures["t_01pct_ns"] == pytest.approx(6 * math.log(1000), rel=0.01)
+    assert result.figures["t_settle_ns"] == pytest.approx(12 * math.log(1000), rel=0.01)
+
+
+def test_output_against_input_step(measure, failed):
+    # an output sized for a 0.4 V input step after a 0.8 V one is a gain of 1
+    data = record(first_order(6e-9), first_order(6e-9), source_step=0.8, source_low=-0.4)
+    failed(step(measure, data), "gain 2 x input step 0.8 V")
+
+
+def test_flat_input_fails(measure, failed):
+    data = record(first_order(6e-9), first_order(6e-9), source_step=0.0)
+    failed(step(measure, data), "not a step up and back down")
 
 
 def test_tolerance_option(measure, failed):
@@ -139,16 +168,20 @@ def test_unsettled_tail_fails(measure, failed):
 ])
 def test_bad_edges_fail(measure, failed, edges):
     data = record(first_order(6e-9), first_order(6e-9))
-    failed(measure("step", NAMES, data, "--rise", edges[0], "--fall", edges[1], "--step", STEP))
+    failed(measure("step", NAMES, data, "--rise", edges[0], "--fall", edges[1]))
 
 
-@pytest.mark.parametrize("name", ["v(outp)", "v(outn)"])
+@pytest.mark.parametrize("name", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
 def test_missing_column_fails(measure, failed, name):
-    keep = [index for index in range(len(NAMES)) if NAMES[index] != name]
+    # the column is renamed, so that the record keeps its five columns
+    names = [other if other != name else "v(spare)" for other in NAMES]
     data = record(first_order(6e-9), first_order(6e-9))
-    result = measure("step", [NAMES[index] for index in keep], [data[index] for index in keep],
-                     *OPTIONS)
-    failed(result, f"no column '{name}'")
+    failed(measure("step", names, data, *OPTIONS), f"no column '{name}'")
+
+
+def test_four_columns_fail(measure, failed):
+    data = record(first_order(6e-9), first_order(6e-9))
+    failed(measure("step", NAMES[:4], data[:4], *OPTIONS), "needs at least 5")
 
 
 def test_reader_cases(run, failed, bad_case):
