@@ -39,7 +39,7 @@ subcircuit.
        rppd-degenerated NMOS sensor pairs)
      - drawn and extracted
    * - ``fbnet``
-     - Rin 100 kOhm with C1 0.5 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads
+     - Rin 100 kOhm with C1 0.47 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads
      - schematic
    * - ``wakefd``
      - the three blocks joined, sensors tied to the outputs
@@ -194,9 +194,9 @@ The binding rows and the main function on transistors are given first.
      - met
    * - pm_dm, differential loop margin (``loop.pm_dm_deg``)
      - at least 60 deg
-     - 85.1 (ff_cold)
-     - 85.7
-     - 86.5 (ss_cold)
+     - 85.2 (ff_cold)
+     - 85.8
+     - 86.6 (ss_cold)
      - extracted
      - met
    * - pm_cm, common-mode loop margin (``loop.pm_cm_deg``)
@@ -239,9 +239,9 @@ The binding rows and the main function on transistors are given first.
      - missed, pending; 3 of 30 seeds over 20 mV
    * - bandwidth, closed-loop -3 dB (``closedloop.bw_mhz``)
      - at least 15 MHz
-     - 18.6 (ss_hot)
-     - 23.7
-     - 28.6 (ff_cold)
+     - 17.0 (ss_hot)
+     - 21.7
+     - 26.2 (ff_cold)
      - extracted
      - met
    * - supply_current, at tt (``supply.idd_ma``)
@@ -262,9 +262,9 @@ The binding rows and the main function on transistors are given first.
    * - model_agreement, larger relative difference of the model's settling
        times from the transistors' (``model.settle_err_pct``)
      - at most 20%
-     - 5.3 (ss_hot)
-     - 9.5
-     - 10.9 (ff_cold)
+     - 5.4 (ss_hot)
+     - 9.6
+     - 11.1 (ff_cold)
      - model against extracted
      - met
 
@@ -286,9 +286,9 @@ The stretch rows are printed by the sign-off and gate nothing.
      - status
    * - thd, 1 MHz tone at 1.6 Vpp differential (``thd.thd_dbc``)
      - at most -60 dBc
-     - -88.0 (ff_cold)
-     - -84.1
-     - -62.5 (ss_hot)
+     - -88.2 (ff_cold)
+     - -84.3
+     - -63.0 (ss_hot)
      - extracted
      - met
    * - cm_settle_gnd_fast, at tt
@@ -309,7 +309,7 @@ The stretch rows are printed by the sign-off and gate nothing.
 5.3 Project rows
 ----------------
 
-The project adds ten rows of its own to the specification's.
+The project adds twelve rows of its own to the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +394,23 @@ The project adds ten rows of its own to the specification's.
      - 19.93 (ss_hot)
      - extracted
      - met
+   * - dm_settle, outp - outn within 0.1% of its final value after a 0.4 V
+       input step, the worse of the rising and falling step
+       (``step.t_settle_ns``)
+     - at most 80 ns
+     - 108.8 (ss_hot)
+     - 126.9
+     - 127.3 (ff_cold)
+     - extracted
+     - missed, pending
+   * - dm_settle_full, the same after a full-scale step from -0.4 to +0.4 V
+       at the input (``step.t_settle_ns``, swing 0.8 V)
+     - at most 80 ns
+     - 123.1 (ss_cold)
+     - 166.2
+     - 174.9 (ss_hot)
+     - extracted
+     - missed, pending
    * - model_dc_gain, the model's fitted open-loop gain (``model.adm_db``)
      - at least 60 dB
      - 61.2 (ss_hot)
@@ -405,9 +422,9 @@ The project adds ten rows of its own to the specification's.
 5.4 Rows still unmet
 --------------------
 
-One row of the specification is not met. It is listed in the project's
-pending list with its best figure, and the attempts are recorded in wakefd
-design failures.
+One row of the specification and two project rows are not met. Each is
+listed in the project's pending list with its best figure, and the attempts
+are recorded in wakefd design failures.
 
 .. list-table::
    :header-rows: 1
@@ -421,6 +438,17 @@ design failures.
      - the reference devices that must match the L = 0.5 um core devices
        have an area that grows only with their current, and the supply
        row leaves about 20 uA; attempts in sections 8 and 13
+   * - dm_settle
+     - 127.3 ns (ff_cold), 108.8 to 127.3 ns over the corners
+     - the input network's zero cancels the slow pole of the summing node's
+       doublet, but the residue left differs by 3.9% of the step over the
+       corners, against about 0.3% that 80 ns needs, because it follows the
+       passive corners and temperature while the summing-node capacitance
+       does not; attempts in section 14
+   * - dm_settle_full
+     - 174.9 ns (ss_hot), 123.1 to 174.9 ns over the corners
+     - the full-scale step slews the input pair, and the residue grows to 2
+       to 6% of the step; section 14
 
 6. Supply current and area
 ==========================
@@ -452,7 +480,7 @@ cap_cmim.
      - about 71000 (gate 1568, rppd 3678, cap_cmim 41200)
      - estimate
    * - ``fbnet`` with its 2 pF loads
-     - about 12000 (rppd 2314, cap_cmim 3648)
+     - about 12000 (rppd 2314, cap_cmim 3611)
      - estimate
    * - wakefd
      - about 141000
@@ -495,11 +523,59 @@ Each figure names its bench, corner and netlist in its caption.
 .. figure:: plots/step_response.png
 
    Differential step of 0.8 V at the output (``step``, tt, extracted
-   ``ota``). The output reaches 1% of its final value in 104.3 ns and 0.1%
-   in 211.5 ns on the rising step, 104.1 ns and 211.2 ns on the falling
-   step. The slow tail is the doublet of design review finding R7, which
-   the halved Cf and C1 of plan change D made larger (finding D-M2: 52.5
-   and 278.9 ns before); no row of the specification bounds it.
+   ``ota``). The output reaches 1% of its final value in 31.4 ns and 0.1%
+   in 126.9 ns on the rising step, 31.3 ns and 125.6 ns on the falling
+   step. The tail that is left is the residue of the summing node's
+   doublet (design review finding R7) after the input network's zero has
+   been placed on its slow pole.
+
+The differential settling times at every corner are given below for the
+0.4 V input step and the full-scale step from -0.4 to +0.4 V (``step``,
+sign-off run, extracted ``ota``, rising / falling step), with the recovery
+after a release from opposite rails, outp held at VDD and outn at ground
+(``split``, recorded by ``make plots``, extracted ``ota``). The split
+release's 1% and 0.1% bands are those of the 0.4 V step, 8 mV and 0.8 mV.
+The reverse hold gives the same times within 0.3 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.4 V step, 1% (ns)
+     - 0.4 V step, 0.1% (ns)
+     - full-scale step, 1% (ns)
+     - full-scale step, 0.1% (ns)
+     - split release, 1% / 0.1% (ns)
+   * - tt
+     - 31.4 / 31.3
+     - 126.9 / 125.6
+     - 30.7 / 30.7
+     - 166.2 / 166.2
+     - 285.6 / 392.8
+   * - ss_hot
+     - 42.3 / 42.0
+     - 106.9 / 108.8
+     - 40.9 / 40.9
+     - 174.9 / 174.9
+     - 335.2 / 468.1
+   * - ss_cold
+     - 37.0 / 37.0
+     - 123.5 / 125.3
+     - 33.7 / 33.7
+     - 123.0 / 123.1
+     - 325.9 / 456.9
+   * - ff_cold
+     - 24.3 / 24.3
+     - 127.3 / 126.6
+     - 66.0 / 66.0
+     - 151.6 / 151.6
+     - 241.5 / 326.5
+
+The split release is slow because the held outputs keep each summing node
+about 0.55 V from its working point (a third of each
+output's distance from the common mode) and switch the input pair fully to one
+side, so the recovery is a slew followed by the network's own time constant
+of 37 to 58 ns.
 
 .. figure:: plots/ota_layout.png
 
@@ -522,17 +598,22 @@ the figures are the amplifier's and its network's.
    * - input-referred density at 100 kHz
      - 79.2 nV/sqrt(Hz)
    * - input-referred density at 1 MHz
-     - 70.1 nV/sqrt(Hz)
+     - 70.4 nV/sqrt(Hz)
    * - output noise, 1 kHz to 29 MHz
-     - 383.0 uV rms
+     - 380.8 uV rms
    * - the same referred to the input by the gain at 100 kHz
-     - 193.5 uV rms
+     - 192.4 uV rms
 
-Halving Cf and C1 in plan change D lowered the high-frequency feedback
-factor from about 0.24 to 0.19, so the noise gain above the network's
-corner rose. The density at 1 MHz rose from 63.1 to 70.1 nV/sqrt(Hz) and
-the output noise from 296.7 to 383.0 uV rms (``noise``, tt, extracted
-``ota``, before and after the change).
+The noise gain is 3 below the network's corner near 3 MHz and (C1 + Cf +
+Cs) / Cf above it, where Cs is the summing node's own 0.6 pF. Halving Cf and
+C1 in plan change D lowered the high-frequency feedback factor from about
+0.24 to 0.19, so that noise gain rose: the density at 1 MHz rose from 63.1
+to 70.1 nV/sqrt(Hz) and the output noise from 296.7 to 383.0 uV rms. The
+trim of C1 to 0.944 of 2 Cf for the step settling lowers the high-frequency
+noise gain by about 2%, from 5.4 to 5.3. The output noise fell to 380.8 uV
+rms, and the density at 1 MHz rose to 70.4 nV/sqrt(Hz), because the signal
+gain above the corner is 1.89 in place of 2 (``noise``, tt, extracted
+``ota``, before and after each change).
 
 The kit's rppd noise was checked against 4kTR in the same run (ratio 1.000).
 
@@ -563,19 +644,19 @@ tt).
      - 0.904 MOhm
    * - cout, cin
      - output and input capacitance per side
-     - 0.410 pF, 0.510 pF
+     - 0.410 pF, 0.506 pF
    * - fp2
      - second pole
      - 805 MHz
    * - islew
      - largest differential output current
-     - 0.314 mA
+     - 0.308 mA
    * - gcm
      - common-mode transconductance per side
      - 1.24 mS
    * - icmup, icmdn
      - largest common-mode charging and discharging current per side
-     - 0.645 mA, 0.508 mA
+     - 0.644 mA, 0.507 mA
    * - fpcm
      - pole of the common-mode path
      - 338 MHz
@@ -596,7 +677,7 @@ The fitted open-loop gain gm rout is 65.1 dB at tt, 61.2 dB at ss_hot,
 66.1 dB at ss_cold and 66.1 dB at ff_cold, within 0.6 dB of ``openloop`` on
 the transistors. The model has no bias lines. With the lines driven by
 their followers, the transistors settle from the rails within 0.6 ns of
-their ideal-line figure, and the model agrees with them within 11% (model
+their ideal-line figure, and the model agrees with them within 11.1% (model
 bench, sign-off run, extracted ``ota``).
 
 .. list-table::
@@ -607,21 +688,21 @@ bench, sign-off run, extracted ``ota``).
      - model, from ground / VDD (ns)
      - settle_err_pct
    * - tt
-     - 13.11 / 13.71
-     - 12.19 / 12.40
-     - 9.5
+     - 13.10 / 13.70
+     - 12.18 / 12.39
+     - 9.6
    * - ss_hot
-     - 15.08 / 15.39
-     - 14.98 / 14.57
-     - 5.3
+     - 15.07 / 15.38
+     - 14.97 / 14.55
+     - 5.4
    * - ss_cold
-     - 14.70 / 13.44
-     - 13.77 / 13.03
-     - 6.3
+     - 14.70 / 13.43
+     - 13.76 / 13.03
+     - 6.4
    * - ff_cold
      - 11.32 / 12.82
-     - 10.34 / 11.42
-     - 10.9
+     - 10.32 / 11.39
+     - 11.1
 
 ``make records`` runs the longer sweeps on the model fitted at tt and
 records them, failures too, in ``doc/records/``: THD against output amplitude
@@ -638,12 +719,12 @@ model fitted at tt).
    * - record
      - figure
    * - THD at 1 MHz against output amplitude
-     - -124.2 dBc at 0.2 Vpp, -92.1 at 0.8 Vpp, -61.0 at 1.6 Vpp, -35.6 at
+     - -124.6 dBc at 0.2 Vpp, -92.5 at 0.8 Vpp, -61.5 at 1.6 Vpp, -36.0 at
        2.4 Vpp
    * - THD at 1.6 Vpp against frequency
-     - -64.5 dBc at 100 kHz, -61.0 at 1 MHz, -58.6 at 5 MHz, -47.3 at 10 MHz
+     - -64.6 dBc at 100 kHz, -61.5 at 1 MHz, -60.3 at 5 MHz, -48.0 at 10 MHz
    * - long spectrum, 1 MHz at 1.6 Vpp
-     - THD -61.0 dBc, highest spur -61.6 dBc (third harmonic)
+     - THD -61.5 dBc, highest spur -62.1 dBc (third harmonic)
    * - common-mode error within 0.8 V of swing
      - -2.30 mV at source common mode 0.9 V, +2.63 mV at 1.2 V, +3.44 mV at
        1.5 V
@@ -652,7 +733,7 @@ The model's common-mode error stays within 3.5 mV over the three source
 common modes, where the transistors' worst is 3.2 mV at tt (``cmerr``,
 sign-off run, extracted ``ota``), although e0 and k2 are fitted at 1.2 V
 alone. Its THD at 1 MHz and 1.6 Vpp is 23 dB worse than the transistors'
--84.1 dBc at tt (``thd``, sign-off run): the model's
+-84.3 dBc at tt (``thd``, sign-off run): the model's
 nonlinearity is its tanh limits, fitted to the slew and the kicks, so its THD
 records bound the model rather than the amplifier.
 
@@ -690,7 +771,9 @@ datasheet stands for them.
   run under mismatch.
 - The crossing corners (ff_hot, ss at 125 C and 3.6 V, ss_cold with best
   passives, ff_cold with worst passives) are recorded by ``make crossings``
-  on the extracted ``ota`` (wakefd crossings record) and gate nothing.
+  on the extracted ``ota`` (wakefd crossings record) and gate nothing. The
+  0.4 V step reads up to 160.0 ns to 0.1% there (ff_hot), and the
+  full-scale step up to 174.2 ns (ss_hot_3v6).
 - The model was compared with the transistors on the settling times only;
   its THD and common-mode error records are not compared with transistor
   runs beyond the ``cmerr`` fit and the ``thd`` bench at tt.

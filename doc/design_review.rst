@@ -299,10 +299,11 @@ stated.
    * - R7
      - differential step settling has a 97 ns tail
      - moderate
-     - none required by a row
-     - ``step`` (datasheet runs, extracted ``ota``, tt): 52.5 ns to 1% and
-       278.9 ns to 0.1% on the rising step; the curve is in the datasheet,
-       section 7
+     - C1 at 0.944 of 2 Cf, which puts the input network's zero on the
+       tail's pole (section 10)
+     - ``dm_settle`` and ``dm_settle_full`` (``step`` at every corner,
+       sign-off run, extracted ``ota``): 108.8 to 127.3 ns and 123.1 to
+       174.9 ns to 0.1%, both missed and pending
    * - R8
      - PMOS cascode at the edge of saturation at the high peak
      - moderate
@@ -1063,8 +1064,8 @@ the run that now covers it.
      - ``startup_fast``, ``startup_slow`` and ``powerup`` at every corner
    * - D-M2
      - the differential step's doublet
-     - accepted, stated in the datasheet
-     - ``step`` (datasheet runs)
+     - accepted in plan change D, then cancelled in part by plan change E
+     - ``dm_settle``, ``dm_settle_full`` (section 10)
 
 A driver whose reference senses the kicked line stores the line's error
 integral on its reference node, and returns it with the loop's own time
@@ -1120,3 +1121,79 @@ network fell from 0.41 to 0.25 pF, the drains and wiring of the drawn
 ``ota`` stayed at 0.28 pF, and the wider sensors' gates added about
 0.04 pF. The switches were not made smaller. Both shortfalls left the settling rows met, at 15.4 ns at ss_hot and
 18.0 ns at ss_hot with 3.6 V, because the line drive costs at most 0.5 ns.
+
+10. Plan change E: differential step settling
+=============================================
+
+The differential step gets two project rows, ``dm_settle`` for the 0.4 V
+input step and ``dm_settle_full`` for the full-scale step from -0.4 to
++0.4 V, each on the worse of the rising and falling edge to 0.1%, at most
+80 ns at every corner on the extracted ``ota``. The summing node carries
+about 0.6 pF of its own (input pair and wiring, estimated wire, rppd ends),
+so with C1 = 2 Cf the feedback factor falls from 1/3 to about 0.2 above
+2 MHz. The closed loop then has a slow pole near 1/(Rf Cf), 37 to 58 ns,
+with a residue of 6 to 11% of the step. The plan cut C1 to 0.944 of 2 Cf,
+so that the input network's zero falls on that pole. The low-frequency
+feedback factor, the loop gain and the DC gain stay as they were, and the
+ideal signal gain gets a shelf from 2 to 1.89 above about 3 MHz. A resistor
+between the summing nodes that flattens the feedback factor was rejected,
+because it takes the low-frequency feedback factor to 0.2, which leaves
+``function`` without margin at ss_hot and costs the loop gain at 1 MHz that
+``thd`` needs there.
+
+The changed plan was reviewed by working cases on a copy of the project
+with the changed network (scratch, extracted ``ota``). The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and status
+   * - E1
+     - hot with best-case passives the cancellation leaves a 7.3% residue:
+       159.9 ns to 0.1% at the ff_hot crossing and 162.3 ns at tt and
+       125 C, against the plan's 127.3 ns worst
+     - moderate
+     - none found; the residue follows temperature and the passive corners
+       while the summing-node capacitance does not (wakefd design failures,
+       section 14)
+     - ``step`` in ``make crossings`` (crossings record: 160.0 ns at
+       ff_hot, 108.2 to 129.8 ns at the other three); ``dm_settle``
+       pending
+   * - E2
+     - the residue grows with the step: the full-scale step reads 166.2,
+       174.9, 123.1 and 151.6 ns at tt, ss_hot, ss_cold and ff_cold, and a
+       0.1 V step at ss_hot 56.6 ns, so one 0.4 V step bounds neither end
+     - moderate
+     - the step bench takes the step as a parameter, and the full-scale
+       step has its own row
+     - ``dm_settle_full``, missed and pending
+   * - E3
+     - the plan blamed the residue on the cmim corner alone, but ss_hot and
+       ss_cold share the cmim corner and give residues of +0.6% and -0.9%,
+       and tt reads +0.6%, +1.5% and +3.1% at -40, 27 and 125 C
+     - minor
+     - the split by parts at ff_cold and ss_cold (network cmim, rppd,
+       temperature, load cmim, MOS) is recorded and the pending rows name
+       temperature
+     - wakefd design failures, section 14
+   * - E4
+     - the row would have had no bench in CI, and a row on the rising edge
+       alone reads 106.9 ns at ss_hot where the falling edge reads 108.8 ns
+     - minor
+     - ``step`` is a bench of ``signoff/wakefd.toml``, and its script prints
+       the worse edge as ``t_settle_ns``
+     - ``dm_settle``, ``dm_settle_full``
+
+The cases that held were the four sign-off corners at the 0.4 V step,
+source common mode 0.9 and 1.5 V (within 0.5 ns), ss_hot at 3.6 V
+(108.2 ns), ``bandwidth`` (17.0 MHz at ss_hot), ``pm_dm`` (85.2 deg worst),
+``function`` (1.976 at ss_hot), ``thd`` (-63.0 dBc at ss_hot) and the
+common-mode settling at ss_hot and 3.6 V (15.4 and 18.0 ns). ``cmerr`` is a
+DC sweep that C1 cannot move, and the mismatch seeds were not run for the
+change.

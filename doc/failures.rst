@@ -621,3 +621,123 @@ half cancels the differential signal only as well as its two pairs match,
 and the pairs now carry twice the transconductance. The closed loop hides
 it: ``cmerr`` closes its loop and gives a figure on every one of the same 30
 seeds. No fix was tried, and the item stays on the pending list.
+
+14. Differential step settling
+==============================
+
+After plan change D the 0.8 V differential output step reached 0.1% of its
+final value in 211.5, 257.4, 236.2 and 174.5 ns at tt, ss_hot, ss_cold and
+ff_cold, and 1% in 104.3, 123.7, 105.2 and 89.4 ns (``step``, rising step,
+``signoff sim``, extracted ``ota``); the falling step read within 1 ns of
+these.
+
+Cause. The summing node carries about 0.6 pF that is not part of the
+network: the input pair and its wiring (0.49 to 0.54 pF over the corners,
+measured as the differential admittance into ``sump``, scratch AC run,
+extracted ``ota``), 20 fF of estimated wire and about 80 fF at the rppd
+ends of Rin and Rf. With C1 = 2 Cf the signal gain is flat, but the feedback
+factor falls from 1/3 at low frequency to about 0.2 above 2 MHz. The closed
+loop then carries a slow pole near 1/(Rf Cf), with a time constant of 37 to
+58 ns, and a fit of the tail (scratch, extracted ``ota``) gave its residue
+as 9.4, 8.4, 6.4 and 11.2% of the step at tt, ss_hot, ss_cold and ff_cold.
+
+The attempts are listed below. Each is the 0.1% time of the rising step at
+tt, ss_hot, ss_cold and ff_cold, from a scratch run of the step deck with
+one edge (extracted ``ota``) unless stated. Rx is an rppd between ``sump``
+and ``sumn``, and C1 is given as its ratio to 2 Cf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - 0.1% time (ns)
+   * - 1
+     - Rx 200 kOhm, which flattens the feedback factor at about 0.2
+     - 141.9, 108.1, 117.7, 137.4
+   * - 2
+     - Rx 800 kOhm and C1 at 0.945
+     - 164.0, 180.5, 52.8, 148.1
+   * - 3
+     - Rin and Rf cut to 0.8 of their values, C1 at 0.944
+     - 137.5, 157.2, 88.8, 122.0
+   * - 4
+     - input pair at half width, C1 at 0.97 (schematic ``ota``, against
+       153.9, 159.5, 56.3 and 141.4 ns for the full pair at 0.944)
+     - 170.6, 197.2, 155.5, 147.9
+   * - 5 (adopted)
+     - C1 at 0.944 (two cmim units of 12.53 um), Rin, Rf and Cf unchanged
+     - 126.9, 108.8, 125.3, 127.3 (sign-off run, worse of the two edges)
+
+Attempt 1 was rejected because it takes the low-frequency feedback factor
+from 1/3 to 0.2: the step's final value read a gain of 1.957 at ss_hot
+(1.973 without Rx), which leaves no margin on the 1.96 of the ``function``
+row, and the loop gain at 1 MHz that the ``thd`` row needs at ss_hot
+(-63.0 dBc against -60 dBc) falls by the same factor.
+Attempts 2 and 3 spread the corners further apart. Attempt 4 cut the
+spread by 30% and was not drawn.
+
+The adopted fix moves the zero of the input network, 1/(Rin C1), onto the
+closed-loop slow pole, so that the residue cancels. It leaves the
+low-frequency feedback factor, the loop gain and the DC gain as they were
+and takes 6% off C1. A scan of C1 from 0.925 to 0.947 of 2 Cf gave a worst
+corner of 127 ns at best, at 0.944. The row is still missed, because the
+residue that the cancellation leaves differs between corners by 3.9% of
+the step (ff_cold +3.1%, ss_cold -0.9%), while 80 ns needs it within about
+0.3% at the slow corners and 0.6% at ff_cold. The split of that difference,
+measured by moving one corner parameter back to typical at ff_cold and
+ss_cold (scratch, extracted ``ota``), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part set to typical
+     - change of the residue at ff_cold
+     - at ss_cold
+   * - network cmim (C1, Cf)
+     - -2.3%
+     - +1.4%
+   * - rppd
+     - -1.4%
+     - +0.7%
+   * - temperature (27 C)
+     - +1.4%
+     - +0.6%
+   * - load cmim
+     - +1.2%
+     - -0.5%
+   * - MOS
+     - +0.0%
+     - +0.0%
+
+The residue scales with the summing-node capacitance over Cf, with the
+inverse of Rf Cf and with the inverse of the core's gain-bandwidth, which
+falls with temperature. The summing-node capacitance follows neither the
+cmim nor the rppd corner, so no ratio of network parts holds the
+cancellation across corners and temperature. A larger Cf would shrink the
+summing node's share but adds common-mode load, which plan change D removed
+for the settling rows, and smaller resistors cost the DC gain that
+``function`` needs and the loop gain at 1 MHz that ``thd`` needs. The row stays open
+with its best figure.
+
+The cancellation is linear, and two cases that the four corners leave out
+read worse (scratch, extracted ``ota``). Hot with best-case passives (the
+ff_hot crossing, 3.0 V, 125 C) the 0.8 V step reaches 0.1% in 159.9 ns,
+against 189.3 ns with C1 = 2 Cf, and tt at 125 C reads 162.3 ns. A
+full-scale step, -0.4 to +0.4 V at the input, couples about 0.14 V per side
+onto the summing node through C1 at the edge (C1 over the node's 1.3 pF),
+so the input pair slews and the residue grows to 2 to 6% of the step: 166.2, 174.9, 123.1 and 151.6 ns at
+tt, ss_hot, ss_cold and ff_cold (``step`` at swing 0.8 V, the row
+``dm_settle_full``, ``signoff sim``, extracted ``ota``), against 222.7,
+268.3, 252.6 and 184.7 ns with C1 = 2 Cf (scratch, one edge). A 0.1 V step
+at ss_hot reaches 0.1% in 56.6 ns (scratch).
+
+The differential recovery after a release from opposite rails (``split``,
+outp held at VDD and outn at ground, then the reverse) was measured on the
+adopted circuit: 1% of the step (8 mV) in 285.6, 335.2, 325.9 and 241.5 ns,
+and 0.1% in 392.8, 468.1, 456.9 and 326.5 ns at tt, ss_hot, ss_cold and
+ff_cold (``split``, recorded by ``make plots``, extracted ``ota``).
+While the outputs are held apart, the network holds each summing node about
+0.55 V from its working point and the input pair is switched fully to one
+side, so the recovery is a slew followed by the network's own time
+constant.

@@ -39,7 +39,7 @@ gives their ports.
 |--------|---------------------------------------------------|----------|
 | bias   | vdd vss iref vcm vbp vbpc vbnc vbn vbt vbi vbts vbps vbns vbtf vbpf vbnf | 20 uA reference, degenerated copies, quiet copy line, cascode gate followers, `vbi` tail reference, and `vbt`, `vbp` and `vbn` each driven by a flipped voltage follower inside its reference's loop; the references sense at `vbts`, `vbps`, `vbns` and the followers' shunts drive from `vbtf`, `vbpf`, `vbnf` |
 | ota    | vdd vss sump sumn outp outn senp senn vcm vbi vbp vbpc vbnc vbn vbt | the drawn core: PMOS input pair with body tied to source, tail, degenerated sources and sinks, cascodes, and the split CMFB (halves A and B, four rppd-degenerated NMOS pairs) |
-| fbnet  | inp inn sump sumn outp outn vss                   | Rin 100 kOhm with C1 0.5 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads |
+| fbnet  | inp inn sump sumn outp outn vss                   | Rin 100 kOhm with C1 0.47 pF, Rf 200 kOhm with Cf 0.25 pF, 2 pF loads |
 | wakefd | vdd vss iref vcm inp inn outp outn                | the three blocks joined, `senp` and `senn` tied to the outputs, each bias sense and shunt pin tied to its line |
 
 ## 2. Results
@@ -61,17 +61,17 @@ loads. The tt column and the worst value come from that one run.
 | function_tt (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.981 | tt | extracted | met |
 | function (gain.gain) | 1.96 to 2.04 V/V | 1.981 | 1.976 | ss_hot | extracted | met |
 | dc_gain (openloop.adm_db) | at least 60 dB | 65.0 | 61.1 | ss_hot | extracted | met |
-| pm_dm (loop.pm_dm_deg) | at least 60 deg | 85.7 | 85.1 | ff_cold | extracted | met |
+| pm_dm (loop.pm_dm_deg) | at least 60 deg | 85.8 | 85.2 | ff_cold | extracted | met |
 | pm_cm (loop.pm_cm_deg) | at least 45 deg | 78.2 | 75.9 | ff_cold | extracted | met |
 | cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 13.1 | 15.1 | ss_hot | extracted | met |
 | cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 13.7 | 15.4 | ss_hot | extracted | met |
 | cm_error (cmerr.err_mv) | at most 20 mV | 3.2 | 8.5 | ss_cold | extracted | met |
 | cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 27.9 | 27.9 | tt, seed 17 | extracted | missed, pending |
-| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 23.7 | 18.6 | ss_hot | extracted | met |
+| bandwidth (closedloop.bw_mhz) | at least 15 MHz | 21.7 | 17.0 | ss_hot | extracted | met |
 | supply_current (supply.idd_ma) | at most 5 mA | 4.98 | 4.98 | tt | extracted | met |
 | powerup (powerup.t_up_us) | at most 2 us | 1.20 | 1.32 | ss_cold | extracted | met |
-| model_agreement (model.settle_err_pct) | at most 20 % | 9.5 | 10.9 | ff_cold | model against extracted | met |
-| thd (thd.thd_dbc), stretch | at most -60 dBc | -84.1 | -62.5 | ss_hot | extracted | met |
+| model_agreement (model.settle_err_pct) | at most 20 % | 9.6 | 11.1 | ff_cold | model against extracted | met |
+| thd (thd.thd_dbc), stretch | at most -60 dBc | -84.3 | -63.0 | ss_hot | extracted | met |
 | cm_settle_gnd_fast, stretch | at most 15 ns | 13.1 | 13.1 | tt | extracted | met |
 | cm_settle_vdd_fast, stretch | at most 15 ns | 13.7 | 13.7 | tt | extracted | met |
 | cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 18.0 | ss_hot, 3.6 V | extracted | met |
@@ -83,6 +83,8 @@ loads. The tt column and the worst value come from that one run.
 | follower_loop_pm_vbn (project row, biasloop.pm_vbnf_deg) | at least 60 deg | 80.7 | 77.5 | ff_cold | extracted | met |
 | startup_fast (project row, startup.t_up_us, 100 ns ramp) | at most 2 us | 0.75 | 0.86 | ss_cold | extracted | met |
 | startup_slow (project row, startup.t_up_us, 20 us ramp) | at most 22 us | 19.91 | 19.93 | ss_hot | extracted | met |
+| dm_settle (project row, step.t_settle_ns) | at most 80 ns | 126.9 | 127.3 | ff_cold | extracted | missed, pending |
+| dm_settle_full (project row, step.t_settle_ns, full-scale step) | at most 80 ns | 166.2 | 174.9 | ss_hot | extracted | missed, pending |
 | model_dc_gain (project row, model.adm_db) | at least 60 dB | 65.1 | 61.2 | ss_hot | model | met |
 
 signoff prints these rows as met or missed "on the schematic", because the
@@ -112,8 +114,8 @@ references (wakefd design review, section 9). The lines now cost at most
 0.5 ns over the ideal-line figure. The line sum at 12 ns is still large,
 mostly from the cascode lines `vbpc` and `vbnc` and the `vbp` kick that its
 follower is still returning, and it has decayed under the band by the time
-the common mode settles. The common-mode loop crosses 0 dB at 72.5 MHz at tt
-and 57.4 MHz at ss_hot (`loop`, same run), short of the 66 MHz that the plan
+the common mode settles. The common-mode loop crosses 0 dB at 72.6 MHz at tt
+and 57.5 MHz at ss_hot (`loop`, same run), short of the 66 MHz that the plan
 set at ss_hot. The first schematic `ota` of the earlier plan settled 8.9 ns
 slower from VDD at ff_cold once drawn; that difference came from the
 undriven lines, whose residuals partly cancelled each other by different
@@ -126,6 +128,15 @@ schematic is now the slower one.
 
 The mismatch row misses because the reference devices that must match the
 L = 0.5 um core devices have an area that grows only with their current.
+The project rows `dm_settle` and `dm_settle_full` miss at every corner
+(108.8 to 127.3 ns and 123.1 to 174.9 ns against 80 ns, 174.5 to 257.4 ns
+for the 0.4 V step before). The summing node's own 0.6 pF
+(input pair, wiring, rppd ends) gives the feedback factor a doublet whose
+slow pole has a residue of 6 to 11% of the step. C1 at 0.944 of 2 Cf puts
+the input network's zero on that pole, but the residue that is left still
+differs by 3.9% of the step between corners, because it follows the
+passive corners and temperature while the summing-node capacitance does
+not. The full-scale step slews the input pair, and its residue is larger.
 The causes and the recorded attempts are in wakefd design failures, and
 every unmet row is listed in `signoff/pending`.
 
@@ -180,9 +191,10 @@ margin of each rule and fails on a violation or an unreadable file.
 The sign-off extracts capacitance only. `make rc` runs the DC and loop
 benches on `ota` extracted with wire resistance as well (wakefd rc record):
 `openloop` gives 64.4 dB at tt and 60.5 dB at ss_hot, `cmerr` 5.8 mV and
-4.3 mV, and `loop` 85.5 and 85.9 deg of differential margin and 79.1 and
-80.8 deg of common-mode margin at tt and ss_hot. `settle` does not finish on that netlist within signoff's
-30 minutes for a run, so the settling rows were not run with wire resistance.
+4.3 mV, and `loop` 85.6 and 86.1 deg of differential margin and 79.1 and
+80.8 deg of common-mode margin at tt and ss_hot. `settle` does not finish on
+that netlist within signoff's 30 minutes for a run, so the settling rows were
+not run with wire resistance.
 
 The planted fault `substrate_tie` (`tests/faults/substrate_tie.patch`) draws
 the CMFB sensor row's tie strip over its first 3 um only, so 10 N+ areas of
@@ -236,11 +248,11 @@ compiled by OpenVAF. The command bench `model` (`model/bench.py`) fits its
 parameters at each corner to the `openloop`, `loop`, `slew` and `cmerr`
 benches on the extracted `ota`, then runs `settle` on the model and on the
 transistors. Its fit is in `model/fit.py`, tested by `tests/test_fit.py`. The
-model meets its gain row and `model_agreement`, within 10.9% of the
+model meets its gain row and `model_agreement`, within 11.1% of the
 transistors' settling times at every corner (datasheet, section 9).
-`make records` and `make plots` run the model bench as well; both exit
-non-zero while a row of the runs they make is missed, and say which in
-their records.
+`make records` and `make plots` run the model bench as well. `make records`
+exits non-zero while a row of its runs is missed, and `make plots` while a
+missed row is not on the pending list, and both say which in their records.
 
 Three faults are planted as patches applied to a copy of the project. The
 sign-off applies each one, rebuilds and reruns the named check, which must
