@@ -610,7 +610,8 @@ C1 in plan change D lowered the high-frequency feedback factor from about
 0.24 to 0.19, so that noise gain rose: the density at 1 MHz rose from 63.1
 to 70.1 nV/sqrt(Hz) and the output noise from 296.7 to 383.0 uV rms. The
 trim of C1 to 0.944 of 2 Cf for the step settling lowers the high-frequency
-noise gain by about 2%, from 5.4 to 5.3. The output noise fell to 380.8 uV
+noise gain by about 2%, from 5.4 to 5.3, as computed from the capacitances
+(Cs from a scratch AC run on the extracted ``ota``). The output noise fell to 380.8 uV
 rms, and the density at 1 MHz rose to 70.4 nV/sqrt(Hz), because the signal
 gain above the corner is 1.89 in place of 2 (``noise``, tt, extracted
 ``ota``, before and after each change).

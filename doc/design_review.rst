@@ -1132,7 +1132,8 @@ input step and ``dm_settle_full`` for the full-scale step from -0.4 to
 about 0.6 pF of its own (input pair and wiring, estimated wire, rppd ends),
 so with C1 = 2 Cf the feedback factor falls from 1/3 to about 0.2 above
 2 MHz. The closed loop then has a slow pole near 1/(Rf Cf), 37 to 58 ns,
-with a residue of 6 to 11% of the step. The plan cut C1 to 0.944 of 2 Cf,
+with a residue of 6 to 11% of the step (a fit of the tail of the step,
+scratch, extracted ``ota``). The plan cut C1 to 0.944 of 2 Cf,
 so that the input network's zero falls on that pole. The low-frequency
 feedback factor, the loop gain and the DC gain stay as they were, and the
 ideal signal gain gets a shelf from 2 to 1.89 above about 3 MHz. A resistor
@@ -1156,8 +1157,8 @@ listed below.
      - covered by and status
    * - E1
      - hot with best-case passives the cancellation leaves a 7.3% residue:
-       159.9 ns to 0.1% at the ff_hot crossing and 162.3 ns at tt and
-       125 C, against the plan's 127.3 ns worst
+       160.0 ns to 0.1% at the ff_hot crossing and 162.7 ns at tt and
+       125 C (scratch), against the plan's 127.3 ns worst
      - moderate
      - none found; the residue follows temperature and the passive corners
        while the summing-node capacitance does not (wakefd design failures,

@@ -635,7 +635,8 @@ Cause. The summing node carries about 0.6 pF that is not part of the
 network: the input pair and its wiring (0.49 to 0.54 pF over the corners,
 measured as the differential admittance into ``sump``, scratch AC run,
 extracted ``ota``), 20 fF of estimated wire and about 80 fF at the rppd
-ends of Rin and Rf. With C1 = 2 Cf the signal gain is flat, but the feedback
+ends of Rin and Rf (54 fF at the end of one Rf in a scratch AC run of the
+resistor alone, and Rin's end taken as half of that). With C1 = 2 Cf the signal gain is flat, but the feedback
 factor falls from 1/3 at low frequency to about 0.2 above 2 MHz. The closed
 loop then carries a slow pole near 1/(Rf Cf), with a time constant of 37 to
 58 ns, and a fit of the tail (scratch, extracted ``ota``) gave its residue
@@ -644,7 +645,11 @@ as 9.4, 8.4, 6.4 and 11.2% of the step at tt, ss_hot, ss_cold and ff_cold.
 The attempts are listed below. Each is the 0.1% time of the rising step at
 tt, ss_hot, ss_cold and ff_cold, from a scratch run of the step deck with
 one edge (extracted ``ota``) unless stated. Rx is an rppd between ``sump``
-and ``sumn``, and C1 is given as its ratio to 2 Cf.
+and ``sumn``, and C1 is given as its ratio to 2 Cf. Beside each is the same
+run with every bias line driven by an ideal copy of itself (unity E sources
+between ``bias`` and ``ota``, scratch), which tells the loop's part from the
+lines' part. The two agree within 0.6 ns in every case, so the bias lines
+take no part in the differential tail.
 
 .. list-table::
    :header-rows: 1
@@ -652,22 +657,33 @@ and ``sumn``, and C1 is given as its ratio to 2 Cf.
    * - attempt
      - change
      - 0.1% time (ns)
+     - ideal lines (ns)
+   * - before
+     - C1 at 1.0 (2 Cf)
+     - 211.5, 257.4, 236.2, 174.5 (``signoff sim``)
+     - 211.5, 257.7, 236.3, 174.9
    * - 1
      - Rx 200 kOhm, which flattens the feedback factor at about 0.2
      - 141.9, 108.1, 117.7, 137.4
+     - 141.9, 108.1, 117.8, 136.9
    * - 2
      - Rx 800 kOhm and C1 at 0.945
      - 164.0, 180.5, 52.8, 148.1
+     - 164.0, 180.6, 52.3, 148.1
    * - 3
      - Rin and Rf cut to 0.8 of their values, C1 at 0.944
+     - 137.5, 157.2, 88.8, 122.0
      - 137.5, 157.2, 88.8, 122.0
    * - 4
      - input pair at half width, C1 at 0.97 (schematic ``ota``, against
        153.9, 159.5, 56.3 and 141.4 ns for the full pair at 0.944)
      - 170.6, 197.2, 155.5, 147.9
+     - 170.5, 197.2, 156.0, 147.9 (full pair 154.0, 160.1, 55.9, 141.6)
    * - 5 (adopted)
      - C1 at 0.944 (two cmim units of 12.53 um), Rin, Rf and Cf unchanged
      - 126.9, 108.8, 125.3, 127.3 (sign-off run, worse of the two edges)
+     - 127.0, 107.2, 123.3, 127.5 (rising edge, against 127.0, 107.2,
+       123.8, 127.5 with the real lines)
 
 Attempt 1 was rejected because it takes the low-frequency feedback factor
 from 1/3 to 0.2: the step's final value read a gain of 1.957 at ss_hot
@@ -721,9 +737,10 @@ for the settling rows, and smaller resistors cost the DC gain that
 with its best figure.
 
 The cancellation is linear, and two cases that the four corners leave out
-read worse (scratch, extracted ``ota``). Hot with best-case passives (the
-ff_hot crossing, 3.0 V, 125 C) the 0.8 V step reaches 0.1% in 159.9 ns,
-against 189.3 ns with C1 = 2 Cf, and tt at 125 C reads 162.3 ns. A
+read worse. Hot with best-case passives (the ff_hot crossing, 3.0 V,
+125 C) the 0.8 V step reaches 0.1% in 160.0 ns (crossings record, extracted
+``ota``), against 189.7 ns with C1 = 2 Cf, and tt at 125 C reads 162.7 ns
+(223.2 ns with C1 = 2 Cf; both scratch, one edge, extracted ``ota``). A
 full-scale step, -0.4 to +0.4 V at the input, couples about 0.14 V per side
 onto the summing node through C1 at the edge (C1 over the node's 1.3 pF),
 so the input pair slews and the residue grows to 2 to 6% of the step: 166.2, 174.9, 123.1 and 151.6 ns at

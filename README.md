@@ -129,12 +129,13 @@ schematic is now the slower one.
 The mismatch row misses because the reference devices that must match the
 L = 0.5 um core devices have an area that grows only with their current.
 The project rows `dm_settle` and `dm_settle_full` miss at every corner
-(108.8 to 127.3 ns and 123.1 to 174.9 ns against 80 ns, 174.5 to 257.4 ns
-for the 0.4 V step before). The summing node's own 0.6 pF
+(108.8 to 127.3 ns and 123.1 to 174.9 ns against 80 ns, `step`, same run;
+174.5 to 257.4 ns for the 0.4 V step before, `signoff sim`, extracted
+`ota`). The summing node's own 0.6 pF
 (input pair, wiring, rppd ends) gives the feedback factor a doublet whose
-slow pole has a residue of 6 to 11% of the step. C1 at 0.944 of 2 Cf puts
+slow pole has a residue of 6 to 11% of the step (scratch fit of the tail). C1 at 0.944 of 2 Cf puts
 the input network's zero on that pole, but the residue that is left still
-differs by 3.9% of the step between corners, because it follows the
+differs by 3.9% of the step between corners (scratch), because it follows the
 passive corners and temperature while the summing-node capacitance does
 not. The full-scale step slews the input pair, and its residue is larger.
 The causes and the recorded attempts are in wakefd design failures, and
