@@ -8,9 +8,10 @@ rref  vdd   iref  10meg
 vcms  vcms  0     1.65
 rcm   vcms  vcm   1k
 
-* quiet inputs at 1.2 V through 100 ohm
-vsp   sp    0     1.2
-vsn   sn    0     1.2
+* inputs at 1.2 V through 100 ohm, quiet unless vd sets a difference
+.param vd=0
+vsp   sp    0     {1.2+vd/2}
+vsn   sn    0     {1.2-vd/2}
 rsp   sp    inp   100
 rsn   sn    inn   100
 
@@ -35,7 +36,7 @@ xspp  outp  gp    vdd   vdd   sg13_hv_pmos  w=300u  l=0.4u   ng=60  ; 38.5 mV be
 xspn  outn  gp    vdd   vdd   sg13_hv_pmos  w=300u  l=0.4u   ng=60
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(vcm) v(vdd) v(xdut.xota.cs)
+.save v(inp) v(inn) v(outp) v(outn) v(vcm) v(vdd) v(xdut.xota.cs)
 .save v(xdut.vbn) v(xdut.vbp) v(xdut.vbt) v(xdut.vbi) v(xdut.vbpc) v(xdut.vbnc)
 
 .control
@@ -43,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 2200n 0 0.1n
-wrdata settle.txt v(outp) v(outn) v(vcm) v(vdd) v(xdut.vbn) v(xdut.vbp) v(xdut.vbt) v(xdut.vbi) v(xdut.vbpc) v(xdut.vbnc)
+wrdata settle.txt v(inp) v(inn) v(outp) v(outn) v(vcm) v(vdd) v(xdut.vbn) v(xdut.vbp) v(xdut.vbt) v(xdut.vbi) v(xdut.vbpc) v(xdut.vbnc)
 meas tran tail_min_v min v(xdut.xota.cs) from=1700n to=2200n
 .endc
 .end

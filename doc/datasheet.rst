@@ -17,11 +17,15 @@ core drives two 2 pF loads through an rppd feedback network. The output
 common mode is held to the ``vcm`` pin by a split DDA common-mode feedback:
 two half-size sensors each compare both outputs with ``vcm`` and inject
 their correction into one side of the folded cascode, with no
-diode-connected node in the path. The output common mode comes back within
-10 mV of its final level in at most 15.4 ns after a release from either
-rail, and in 18.0 ns from VDD at 3.6 V and 125 C (``settle``, sign-off run,
-extracted ``ota``). The IP contains four blocks, each a hand-written SPICE
-subcircuit.
+diode-connected node in the path. With quiet inputs (both at 1.2 V) the
+output common mode comes back within 10 mV of its final level in at most
+15.4 ns after a release from either rail, and in 18.0 ns from VDD at 3.6 V
+and 125 C (``settle``, sign-off run, extracted ``ota``). A release while the
+input carries a full-scale difference fails the 20 ns of the specification:
+with 0.4 V between the inputs it takes 18.1 to 91.5 ns (``settle_full``,
+sign-off run, extracted ``ota``), because the output difference overshoots
+past the linear range of the CMFB sensor pairs (section 5.4). The IP
+contains four blocks, each a hand-written SPICE subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -206,16 +210,16 @@ The binding rows and the main function on transistors are given first.
      - 80.8 (ss_cold)
      - extracted
      - met
-   * - cm_settle_gnd, common mode within 10 mV after release from ground
-       (``settle.t_gnd_ns``)
+   * - cm_settle_gnd, common mode within 10 mV after release from ground,
+       quiet inputs (``settle.t_gnd_ns``)
      - at most 20 ns
      - 11.3 (ff_cold)
      - 13.1
      - 15.1 (ss_hot)
      - extracted
      - met
-   * - cm_settle_vdd, common mode within 10 mV after release from VDD
-       (``settle.t_vdd_ns``)
+   * - cm_settle_vdd, common mode within 10 mV after release from VDD,
+       quiet inputs (``settle.t_vdd_ns``)
      - at most 20 ns
      - 12.8 (ff_cold)
      - 13.7
@@ -309,7 +313,7 @@ The stretch rows are printed by the sign-off and gate nothing.
 5.3 Project rows
 ----------------
 
-The project adds twelve rows of its own to the specification's.
+The project adds fourteen rows of its own to the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +334,22 @@ The project adds twelve rows of its own to the specification's.
      - 18.0
      - extracted
      - met
+   * - cm_settle_gnd_full, release from ground with 0.4 V between the
+       inputs at source common mode 1.2 V (``settle_full.t_gnd_ns``)
+     - at most 20 ns
+     - 18.1 (ss_hot)
+     - 68.9
+     - 86.0 (ff_cold)
+     - extracted
+     - missed, pending
+   * - cm_settle_vdd_full, the same release from VDD
+       (``settle_full.t_vdd_ns``)
+     - at most 20 ns
+     - 71.8 (ss_hot)
+     - 81.0
+     - 91.5 (ff_cold)
+     - extracted
+     - missed, pending
    * - bias_loop_pm, margin of the ``vbt`` replica loop
        (``biasloop.pm_vbt_deg``)
      - at least 60 deg
@@ -422,7 +442,7 @@ The project adds twelve rows of its own to the specification's.
 5.4 Rows still unmet
 --------------------
 
-One row of the specification and two project rows are not met. Each is
+One row of the specification and four project rows are not met. Each is
 listed in the project's pending list with its best figure, and the attempts
 are recorded in wakefd design failures.
 
@@ -449,6 +469,14 @@ are recorded in wakefd design failures.
      - 174.9 ns (ss_hot), 123.1 to 174.9 ns over the corners
      - the full-scale step slews the input pair, and the residue grows to 2
        to 6% of the step; section 14
+   * - cm_settle_gnd_full, cm_settle_vdd_full
+     - 86.0 and 91.5 ns (ff_cold), 18.1 to 91.5 ns over the corners
+     - while the outputs are held, the network keeps the summing nodes
+       apart, so the output difference overshoots to 1.10 to 1.19 V after
+       the release and each output leaves the sensor pairs' linear range;
+       from VDD the slow error of the ``vbp`` and ``vbt`` references adds to
+       it. Meeting the rows with these sensors takes about 1 to 1.8 mA more
+       supply, or a feedback factor with no overshoot; section 15
 
 6. Supply current and area
 ==========================

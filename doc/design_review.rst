@@ -1198,3 +1198,24 @@ source common mode 0.9 and 1.5 V (within 0.5 ns), ss_hot at 3.6 V
 common-mode settling at ss_hot and 3.6 V (15.4 and 18.0 ns). ``cmerr`` is a
 DC sweep that C1 cannot move, and the mismatch seeds were not run for the
 change.
+
+11. Release with a full-scale input
+===================================
+
+One finding came from a release that no bench had made. It is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by and status
+   * - H1
+     - release with 0.4 V between the inputs: the output difference
+       overshoots past the sensor pairs' range, 91.5 ns at ff_cold
+     - serious
+     - none within 5 mA (failure notes, section 15)
+     - ``cm_settle_gnd_full``, ``cm_settle_vdd_full``, pending

@@ -758,3 +758,161 @@ While the outputs are held apart, the network holds each summing node about
 0.55 V from its working point and the input pair is switched fully to one
 side, so the recovery is a slew followed by the network's own time
 constant.
+
+15. Release from a rail with a full-scale input
+===============================================
+
+The ``settle`` bench releases the outputs with both inputs at 1.2 V. The
+bench ``settle_full`` runs the same deck with 0.4 V of input difference at
+the same source common mode, which asks for 0.79 V between the outputs, the
+peak of 1.6 Vpp. Its rows ``cm_settle_gnd_full`` and ``cm_settle_vdd_full``
+read 68.9 / 81.0 ns at tt, 18.1 / 71.8 ns at ss_hot, 78.0 / 89.1 ns at
+ss_cold and 86.0 / 91.5 ns at ff_cold, and 18.3 / 65.8 ns at ss_hot and
+3.6 V (``signoff sim``, extracted ``ota``), against 20 ns. At the crossings
+they read 53.8 / 73.7 ns at ff_hot, 87.1 / 94.0 ns at ss_cold with best-case
+passives and 76.7 / 85.8 ns at ff_cold with worst-case passives
+(``signoff sim`` of the crossings configuration, extracted ``ota``). With
+every bias line an ideal copy of itself the same decks read 68.8 / 68.6,
+20.7 / 16.7, 77.9 / 77.8 and 85.5 / 85.1 ns at the four corners (scratch,
+extracted ``ota``).
+
+Cause. The miss has three parts, measured one at a time.
+
+- The overshoot. While the outputs are held at a rail, the network holds the
+  summing nodes 0.27 V apart (2/3 of the input difference). At the release
+  the loop restores the summing nodes faster than the resistors move charge,
+  so the output difference jumps to (C1 + Cf + Csum) / Cf times 0.27 V,
+  about 1.4 V, and relaxes to 0.79 V with Rf Cf (50 ns). Slew and the
+  relaxation during it leave a peak of 1.15 V at tt and 1.19 V at ff_cold
+  (1.10 V at ss_hot), so each output swings 0.55 to 0.6 V from ``vcm``.
+- The sensors' range. Each DDA pair is linear to about 0.48 V per side at
+  ff_cold and 0.55 V at tt. Past that, the low output's pairs are cut off,
+  the high output's pairs carry nearly their whole tail current, and the
+  loop senses the high output alone. It pins that output and lets the common
+  mode fall by half of any further difference. The high pairs' tails gain
+  about 1.6 uA from channel-length modulation as their sources rise, which
+  sets the pinning just short of full steering. A DC sweep of the ``cmerr``
+  deck out to 1.3 V of output difference at source common mode 1.2 V
+  (scratch, extracted ``ota``) gives the static error against ``vcm`` in the
+  next table, and the common mode follows it while the overshoot decays.
+- The bias lines. After every release from VDD the ``vbp`` and ``vbt``
+  references hold 1 to 2 mV of error that decays with their slow loops
+  (50 to 80 ns), the same with quiet and with driven inputs (scratch,
+  extracted ``ota``). With quiet inputs it stays inside the band, but it adds to
+  the sensors' error, and at ss_hot it is the whole miss from VDD (ideal
+  lines 16.7 ns; ``vbp`` alone ideal 48.2 ns, ``vbt`` alone 57.1 ns, against
+  69.1 ns, scratch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - output difference (V)
+     - 0.8
+     - 0.9
+     - 1.0
+     - 1.1
+     - 1.2
+   * - tt (mV)
+     - -2.1
+     - -5.3
+     - -13.3
+     - -36.6
+     - -79.7
+   * - ss_hot (mV)
+     - +3.4
+     - +1.9
+     - -0.4
+     - -4.9
+     - -14.7
+   * - ss_cold (mV)
+     - -7.9
+     - -11.9
+     - -23.2
+     - -57.3
+     - -105.4
+   * - ff_cold (mV)
+     - -6.3
+     - -16.7
+     - -51.0
+     - -99.2
+     - -148.2
+
+The attempts below each change one cause. Each was made on a copy of the
+project (``make gds`` redraws ``ota`` from the changed netlist; DRC and LVS
+were not run on the copies), and ran ``settle`` and ``settle_full`` with
+``signoff sim`` at the four corners and at ss_hot and 3.6 V, extracted
+``ota``, with the ideal-line figure of each beside it. Figures are t_gnd /
+t_vdd in ns at tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - quiet release (``settle``); ss_hot 3.6 V
+     - full-scale release (``settle_full``)
+     - the same with ideal lines
+   * - landed
+     - sensors 120 um, Rs 0.8 kOhm, Cf 0.25 pF, C1 0.47 pF
+     - 13.1 / 13.7, 15.1 / 15.4, 14.7 / 13.4, 11.3 / 12.8; 15.4 / 18.0
+     - 68.9 / 81.0, 18.1 / 71.8, 78.0 / 89.1, 86.0 / 91.5
+     - 68.8 / 68.6, 20.7 / 16.7, 77.9 / 77.8, 85.5 / 85.1
+   * - 1
+     - the sensors' range: Rs 1.2 kOhm
+     - 16.1 / 16.6, 18.5 / 18.5, 18.1 / 16.6, 13.9 / 15.1; 19.1 / 21.4
+     - 19.6 / 51.6, 20.7 / 52.2, 21.6 / 46.2, 46.1 / 54.9
+     - 20.6 / 18.2, 22.6 / 19.5, 22.2 / 17.6, 45.8 / 45.4
+   * - 2
+     - the overshoot: Cf 0.5 pF, C1 0.94 pF (0.944 of 2 Cf kept)
+     - 14.0 / 14.5, 16.0 / 16.1, 15.7 / 14.2, 12.1 / 13.4; 16.4 / 19.0
+     - 19.3 / 72.2, 18.3 / 51.3, 22.7 / 74.6, 94.0 / 104.2
+     - 20.4 / 18.1, 19.7 / 17.7, 36.9 / 38.1, 93.4 / 93.2
+   * - 3
+     - both: Rs 1.6 kOhm, Cf 0.5 pF, C1 0.94 pF
+     - 20.1 / 20.1, 23.4 / 23.0, 22.5 / 20.7, 17.2 / 18.2; 23.9 / 25.7
+     - 21.4 / 20.8, 24.6 / 23.6, 23.5 / 21.0, 19.0 / 19.5
+     - 21.8 / 21.5, 26.2 / 24.5, 23.9 / 22.0, 18.9 / 19.7
+
+With ideal lines the quiet release of each case reads within 1.5 ns of its
+real lines; from VDD at ss_hot and 3.6 V it reads 17.8, 21.6, 18.9 and
+26.7 ns for the landed circuit and attempts 1 to 3 (scratch, extracted
+``ota``).
+
+No attempt was kept. Attempt 1 takes ``cm_settle_vdd_ss_3v6`` to 21.4 ns
+and still misses at ff_cold, where the range is smallest. Attempt 2 cuts
+the peak to 1.03 V at tt and 1.06 V at ff_cold (scratch, schematic), which
+is still past the range at ff_cold, and it doubles Rf Cf, the time
+constant of the step's slow tail. Attempt 3 gives the range that the full-scale release needs, but its
+loop is then as slow with quiet inputs as with the full-scale one, 23 to
+25 ns at ss_hot.
+
+The bound is the product of a pair's linear range and its transconductance,
+which is about 1.2 times its tail current whatever Rs and the width are. A
+scan of sensor width (60 to 240 um), Rs (0.8 to 1.6 kOhm) and Cf (0.25 and
+0.5 pF) on the schematic ``ota`` (scratch) found no point that holds the
+quiet release from VDD at ss_hot and 3.6 V within 20 ns and brings the
+full-scale release under 65 ns at ff_cold. Other what-ifs on the schematic
+(scratch) moved no further. Each pair split into two half pairs with Rs of
+1 and 4 kOhm keeps the small-signal transconductance, but the error of the
+saturated half pairs, divided by the other halves' smaller gain, keeps the
+common mode off through the overshoot (74 to 134 ns at tt, ss_cold and
+ff_cold). Sensor tails at L = 2 and 4 um remove most of the channel-length
+term and move the knee of the static error out by about 0.1 V, but with
+the split pairs their gate area on ``vbt`` took the quiet release from VDD
+to 39.1 and 83.8 ns at tt. 0.15 V of rppd degeneration in each tail moves
+the knee by 0.05 V and costs 4 ns on the quiet release from VDD at ss_hot
+and 3.6 V. The input pair at L = 0.4 um with W / L kept (a smaller Csum)
+cuts the peak by 0.1 V at no quiet cost, but leaves 60 to 87 ns at tt and
+ff_cold.
+
+Holding the transconductance of attempt 3 at its range takes 1.5 times the
+sensor tail current, about 1.8 mA more supply, and even attempt 1's range
+at the landed transconductance takes about 1 mA, against the 20 uA that the
+supply row leaves (6 Ip + 1.1 mA, Ip 0.6 mA per side). The other route is
+to remove the overshoot. With a flat feedback factor, C1 + Csum = 2 Cf, the
+output difference lands on its final value at the release. A what-if of
+that kind at the review of plan change G (architecture section 3.9, scratch,
+with C1 near zero, which puts Rf Cf into the signal path) released the
+outputs under a full-scale 1 MHz input in 15.5 to 17.6 ns, so the rows wait
+for a differential-only cancellation of Csum. Both rows stay in the pending
+list with the landed figures.

@@ -13,6 +13,7 @@ import waveform  # noqa: E402
 
 LINES = ["vbn", "vbp", "vbt", "vbi", "vbpc", "vbnc"]
 SIGNALS = ["v(outp)", "v(outn)", "v(vcm)", "v(vdd)"]
+INPUTS = ["v(inp)", "v(inn)"]
 CASCODES = ["icasc_p", "icasc_n"]
 
 
@@ -82,8 +83,12 @@ def main():
                         help="largest distance of the final output common mode "
                         "from the final v(vcm) in each window (V), default 0.02")
     parser.add_argument("--differential", type=float, default=0.02,
-                        help="largest |outp - outn| over the last 10%% of each "
-                        "window (V), default 0.02")
+                        help="largest distance of outp - outn from its target "
+                        "over the last 10%% of each window (V), default 0.02")
+    parser.add_argument("--gain", type=float, metavar="G",
+                        help="closed-loop gain (V/V): the target of outp - outn "
+                        "is G times v(inp) - v(inn), which the file must then "
+                        "hold; without it the target is zero")
     parser.add_argument("--no-lines", action="store_true",
                         help="the netlist has no bias lines (a macromodel): read no "
                         "v(xdut.LINE) columns and print no line figures")
@@ -101,9 +106,12 @@ def main():
         waveform.fail("--weight needs the bias lines, which --no-lines leaves out")
 
     # columns by name
-    names, data = waveform.read(args.file, 1 + len(SIGNALS) + len(lines))
-    columns = waveform.locate(args.file, names,
-                              ["time"] + SIGNALS + [line_column(line) for line in lines])
+    if args.gain is not None and not args.gain > 0:
+        waveform.fail("--gain must be positive")
+    inputs = INPUTS if args.gain is not None else []
+    names, data = waveform.read(args.file, 1 + len(SIGNALS) + len(inputs) + len(lines))
+    columns = waveform.locate(args.file, names, ["time"] + SIGNALS + inputs
+                              + [line_column(line) for line in lines])
     lowered = [name.lower() for name in names]
     present = [name for name in CASCODES if name in lowered]
     if len(present) == 1:
@@ -117,6 +125,12 @@ def main():
     vcm = data[:, columns["v(vcm)"]]
     vdd = data[:, columns["v(vdd)"]]
     cm = 0.5 * (outp + outn)
+    if inputs:
+        expected = args.gain * (data[:, columns["v(inp)"]] - data[:, columns["v(inn)"]])
+        error_label = f"|outp - outn - {args.gain:g} (inp - inn)|"
+    else:
+        expected = np.zeros_like(time)
+        error_label = "|outp - outn|"
     bias = {line: data[:, columns[line_column(line)]] for line in lines}
     cascode = data[:, [columns[name] for name in CASCODES]] if present else None
 
@@ -161,9 +175,9 @@ def main():
                           f"{final:.4g} V, {(final - target) * 1e3:.4g} mV from "
                           f"vcm ({target:.4g} V), more than --cm-error "
                           f"{args.cm_error * 1e3:.3g} mV")
-        differential = np.abs(outp[tail] - outn[tail]).max()
+        differential = np.abs(outp[tail] - outn[tail] - expected[tail]).max()
         if differential > args.differential:
-            waveform.fail(f"{side} window ends with |outp - outn| up to "
+            waveform.fail(f"{side} window ends with {error_label} up to "
                           f"{differential * 1e3:.4g} mV, more than --differential "
                           f"{args.differential * 1e3:.3g} mV")
         finals[side] = final

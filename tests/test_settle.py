@@ -334,3 +334,85 @@ def test_reader_cases(run, failed, bad_case):
 
 def test_missing_file(run, failed, tmp_path):
     failed(run("settle", tmp_path / "absent.txt", *OPTIONS), "cannot read")
+
+
+# ---------------------------------------------------------------------------
+# Releases with a difference at the inputs
+# ---------------------------------------------------------------------------
+
+INPUT = 0.4
+GAIN = 2.0
+
+
+# outp - outn overshoots the gain's target after each release and relaxes to it
+def driven(target=GAIN * INPUT):
+    overshoot = 0 * TIME
+    for release, stop in ((T1, T2), (T3, END)):
+        inside = (TIME >= release) & (TIME <= stop)
+        shape = target + 0.35 * np.exp(-(TIME - release) / 15e-9) * (1 - np.exp(-(TIME - release) / 3e-9))
+        overshoot = np.where(inside, shape, overshoot)
+    return np.where(GND_HOLD | VDD_HOLD, 0.0, overshoot)
+
+
+def with_inputs(data, difference=INPUT):
+    return data + [1.2 + difference / 2 + 0 * TIME, 1.2 - difference / 2 + 0 * TIME]
+
+
+def settle_driven(measure, data, *options):
+    return measure("settle", NAMES[:11] + ["v(inp)", "v(inn)"], data, *OPTIONS, *options)
+
+
+@pytest.mark.parametrize("tau_gnd, tau_vdd", [(9e-9, 3e-9), (3e-9, 9e-9)])
+def test_driven_release(measure, tau_gnd, tau_vdd):
+    data = with_inputs(columns(rails(exponential(tau_gnd), exponential(tau_vdd)),
+                               differential=driven()))
+    result = settle_driven(measure, data, "--gain", GAIN)
+    assert result.code == 0, result.stderr
+    assert result.figures["t_gnd_ns"] == pytest.approx(tau_gnd * math.log(VCM / BAND) * 1e9, rel=0.01)
+    assert result.figures["t_vdd_ns"] == pytest.approx(tau_vdd * math.log((VDD - VCM) / BAND) * 1e9, rel=0.01)
+
+
+def test_driven_release_needs_gain(measure, failed):
+    data = with_inputs(columns(rails(exponential(5e-9), exponential(5e-9)), differential=driven()))
+    failed(settle_driven(measure, data), "window ends with |outp - outn| up to 800 mV")
+
+
+@pytest.mark.parametrize("target, words", [
+    (0.0, "up to 800 mV"),       # an output that ignores its input
+    (-0.8, "up to 1600 mV"),     # the input difference with the wrong sign
+    (0.77, "up to 30 mV"),       # a gain of 1.925
+])
+def test_driven_wrong_difference_fails(measure, failed, target, words):
+    data = with_inputs(columns(rails(exponential(5e-9), exponential(5e-9)),
+                               differential=driven(target)))
+    failed(settle_driven(measure, data, "--gain", GAIN),
+           f"gnd window ends with |outp - outn - 2 (inp - inn)| {words}")
+
+
+def test_driven_small_gain_error_passes(measure):
+    data = with_inputs(columns(rails(exponential(5e-9), exponential(5e-9)),
+                               differential=driven(0.79)))
+    assert settle_driven(measure, data, "--gain", GAIN).code == 0
+    assert settle_driven(measure, data, "--gain", GAIN, "--differential", 0.005).code == 1
+
+
+@pytest.mark.parametrize("rail", ["gnd", "vdd"])
+def test_driven_latched_fails(measure, failed, rail):
+    cm = np.where(after_release(rail), 3.1, rails(exponential(5e-9), exponential(5e-9)))
+    data = with_inputs(columns(cm, differential=driven()))
+    failed(settle_driven(measure, data, "--gain", GAIN),
+           f"{rail} window ends with the output common mode at 3.1 V")
+
+
+@pytest.mark.parametrize("name", ["v(inp)", "v(inn)"])
+def test_gain_needs_input_columns(measure, failed, name):
+    data = with_inputs(columns(rails(exponential(5e-9), exponential(5e-9)), differential=driven()))
+    names = NAMES[:11] + ["v(inp)", "v(inn)"]
+    names[names.index(name)] = "v(xdut.spare)"
+    failed(measure("settle", names, data, *OPTIONS, "--gain", GAIN), f"no column '{name}'")
+
+
+@pytest.mark.parametrize("gain", [0, -2])
+def test_bad_gain_fails(measure, failed, gain):
+    data = with_inputs(plain())
+    failed(settle_driven(measure, data, "--gain", gain), "--gain must be positive")

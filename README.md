@@ -63,8 +63,8 @@ loads. The tt column and the worst value come from that one run.
 | dc_gain (openloop.adm_db) | at least 60 dB | 65.0 | 61.1 | ss_hot | extracted | met |
 | pm_dm (loop.pm_dm_deg) | at least 60 deg | 85.8 | 85.2 | ff_cold | extracted | met |
 | pm_cm (loop.pm_cm_deg) | at least 45 deg | 78.2 | 75.9 | ff_cold | extracted | met |
-| cm_settle_gnd (settle.t_gnd_ns) | at most 20 ns | 13.1 | 15.1 | ss_hot | extracted | met |
-| cm_settle_vdd (settle.t_vdd_ns) | at most 20 ns | 13.7 | 15.4 | ss_hot | extracted | met |
+| cm_settle_gnd (settle.t_gnd_ns, quiet inputs) | at most 20 ns | 13.1 | 15.1 | ss_hot | extracted | met |
+| cm_settle_vdd (settle.t_vdd_ns, quiet inputs) | at most 20 ns | 13.7 | 15.4 | ss_hot | extracted | met |
 | cm_error (cmerr.err_mv) | at most 20 mV | 3.2 | 8.5 | ss_cold | extracted | met |
 | cm_error_mismatch (cmerr.err_mv, 30 seeds) | at most 20 mV | 27.9 | 27.9 | tt, seed 17 | extracted | missed, pending |
 | bandwidth (closedloop.bw_mhz) | at least 15 MHz | 21.7 | 17.0 | ss_hot | extracted | met |
@@ -74,7 +74,9 @@ loads. The tt column and the worst value come from that one run.
 | thd (thd.thd_dbc), stretch | at most -60 dBc | -84.3 | -63.0 | ss_hot | extracted | met |
 | cm_settle_gnd_fast, stretch | at most 15 ns | 13.1 | 13.1 | tt | extracted | met |
 | cm_settle_vdd_fast, stretch | at most 15 ns | 13.7 | 13.7 | tt | extracted | met |
-| cm_settle_vdd_ss_3v6 (project row) | at most 20 ns | | 18.0 | ss_hot, 3.6 V | extracted | met |
+| cm_settle_vdd_ss_3v6 (project row, quiet inputs) | at most 20 ns | | 18.0 | ss_hot, 3.6 V | extracted | met |
+| cm_settle_gnd_full (project row, settle_full.t_gnd_ns, 0.4 V between the inputs) | at most 20 ns | 68.9 | 86.0 | ff_cold | extracted | missed, pending |
+| cm_settle_vdd_full (project row, settle_full.t_vdd_ns, 0.4 V between the inputs) | at most 20 ns | 81.0 | 91.5 | ff_cold | extracted | missed, pending |
 | bias_loop_pm (project row, biasloop.pm_vbt_deg) | at least 60 deg | 88.5 | 88.3 | ss_hot | extracted | met |
 | bias_loop_pm_vbp (project row, biasloop.pm_vbp_deg) | at least 60 deg | 89.1 | 88.9 | ss_hot | extracted | met |
 | bias_loop_pm_vbn (project row, biasloop.pm_vbn_deg) | at least 60 deg | 85.4 | 84.7 | ss_hot | extracted | met |
@@ -125,6 +127,16 @@ the last trim of the `vbp` reference's copy: 12.6 / 13.2, 14.4 / 15.3,
 14.2 / 12.8 and 10.9 / 14.9 ns at tt, ss_hot, ss_cold and ff_cold) and at
 most 0.6 ns slower than its ideal-line figure. At ff_cold from VDD the
 schematic is now the slower one.
+
+These settling figures hold for quiet inputs only. The bench `settle_full`
+runs the same releases with 0.4 V between the inputs, and a release with a
+full-scale difference fails 20 ns at three corners from ground and at all
+four from VDD (18.1 to 91.5 ns, same run). While the outputs are held, the
+network keeps the summing nodes apart, so after the release the output
+difference overshoots to 1.10 to 1.19 V and each output leaves the linear
+range of the CMFB sensor pairs, which then hold the common mode off until
+the overshoot has decayed. The three attempts and the bound are in wakefd
+design failures, section 15.
 
 The mismatch row misses because the reference devices that must match the
 L = 0.5 um core devices have an area that grows only with their current.
