@@ -310,6 +310,16 @@ The stretch rows are printed by the sign-off and gate nothing.
      - extracted
      - met
 
+These THD figures are for matched devices. Mismatch of the CMFB sensor
+pairs raises the second harmonic, and some mismatch samples at tt fail the
+-60 dBc stretch figure. Ten fixed seeds at tt read -72.4 to -59.0 dBc, one
+of them above -60 dBc, and the second harmonic is the largest term in each
+of the three worst (``thd`` on seeds 1 to 10, scratch configuration,
+extracted ``ota``). Each CMFB half cancels the even-order current of its
+pairs only as far as its two pairs match: 2 mV at one sensor gate gives
+-68.5 dBc of second harmonic at tt, and the same 2 mV at an input device
+-109.5 dBc (scratch, schematic ``ota``).
+
 5.3 Project rows
 ----------------
 
@@ -796,8 +806,9 @@ datasheet stands for them.
   noise is the ``.noise`` estimate of section 8 only.
 - Mismatch was run on ``cmerr`` (30 seeds, tt) and, outside CI, on
   ``openloop`` (wakefd mismatch record, where seeds 4, 11, 21 and 24 latch
-  open loop and three more read 57.9 to 59.8 dB); the other rows were not
-  run under mismatch.
+  open loop and three more read 57.9 to 59.8 dB) and on ``thd`` (10 seeds,
+  tt), where THD fails the -60 dBc stretch figure on some samples
+  (section 5.2). The other rows were not run under mismatch.
 - The crossing corners (ff_hot, ss at 125 C and 3.6 V, ss_cold with best
   passives, ff_cold with worst passives) are recorded by ``make crossings``
   on the extracted ``ota`` (wakefd crossings record) and gate nothing. The

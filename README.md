@@ -71,7 +71,7 @@ loads. The tt column and the worst value come from that one run.
 | supply_current (supply.idd_ma) | at most 5 mA | 4.98 | 4.98 | tt | extracted | met |
 | powerup (powerup.t_up_us) | at most 2 us | 1.20 | 1.32 | ss_cold | extracted | met |
 | model_agreement (model.settle_err_pct) | at most 20 % | 9.6 | 11.1 | ff_cold | model against extracted | met |
-| thd (thd.thd_dbc), stretch | at most -60 dBc | -84.3 | -63.0 | ss_hot | extracted | met |
+| thd (thd.thd_dbc), stretch | at most -60 dBc | -84.3 | -63.0 | ss_hot | extracted | met, matched devices |
 | cm_settle_gnd_fast, stretch | at most 15 ns | 13.1 | 13.1 | tt | extracted | met |
 | cm_settle_vdd_fast, stretch | at most 15 ns | 13.7 | 13.7 | tt | extracted | met |
 | cm_settle_vdd_ss_3v6 (project row, quiet inputs) | at most 20 ns | | 18.0 | ss_hot, 3.6 V | extracted | met |
