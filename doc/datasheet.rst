@@ -482,11 +482,13 @@ are recorded in wakefd design failures.
    * - cm_settle_gnd_full, cm_settle_vdd_full
      - 86.0 and 91.5 ns (ff_cold), 18.1 to 91.5 ns over the corners
      - while the outputs are held, the network keeps the summing nodes
-       apart, so the output difference overshoots to 1.10 to 1.19 V after
-       the release and each output leaves the sensor pairs' linear range;
+       apart, so the output difference overshoots to 1.09 to 1.19 V after
+       the release (scratch, extracted ``ota``) and each output leaves the
+       sensor pairs' linear range;
        from VDD the slow error of the ``vbp`` and ``vbt`` references adds to
-       it. Meeting the rows with these sensors takes about 1 to 1.8 mA more
-       supply, or a feedback factor with no overshoot; section 15
+       it. Meeting the rows with these sensors would take about 1 to 1.8 mA
+       more supply by estimate, or a feedback factor with no overshoot;
+       section 15
 
 6. Supply current and area
 ==========================

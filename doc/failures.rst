@@ -783,15 +783,17 @@ Cause. The miss has three parts, measured one at a time.
   the loop restores the summing nodes faster than the resistors move charge,
   so the output difference jumps to (C1 + Cf + Csum) / Cf times 0.27 V,
   about 1.4 V, and relaxes to 0.79 V with Rf Cf (50 ns). Slew and the
-  relaxation during it leave a peak of 1.15 V at tt and 1.19 V at ff_cold
-  (1.10 V at ss_hot), so each output swings 0.55 to 0.6 V from ``vcm``.
+  relaxation during it leave a peak of 1.15 V at tt, 1.09 V at ss_hot,
+  1.13 V at ss_cold and 1.19 V at ff_cold (scratch, extracted ``ota``), so
+  each output swings 0.55 to 0.6 V from ``vcm``.
 - The sensors' range. Each DDA pair is linear to about 0.48 V per side at
-  ff_cold and 0.55 V at tt. Past that, the low output's pairs are cut off,
+  ff_cold and 0.55 V at tt (its output-side current, scratch, schematic
+  ``ota``). Past that, the low output's pairs are cut off,
   the high output's pairs carry nearly their whole tail current, and the
   loop senses the high output alone. It pins that output and lets the common
   mode fall by half of any further difference. The high pairs' tails gain
-  about 1.6 uA from channel-length modulation as their sources rise, which
-  sets the pinning just short of full steering. A DC sweep of the ``cmerr``
+  about 1.6 uA from channel-length modulation as their sources rise (tt,
+  same run), which sets the pinning just short of full steering. A DC sweep of the ``cmerr``
   deck out to 1.3 V of output difference at source common mode 1.2 V
   (scratch, extracted ``ota``) gives the static error against ``vcm`` in the
   next table, and the common mode follows it while the overshoot decays.

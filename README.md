@@ -133,9 +133,9 @@ runs the same releases with 0.4 V between the inputs, and a release with a
 full-scale difference fails 20 ns at three corners from ground and at all
 four from VDD (18.1 to 91.5 ns, same run). While the outputs are held, the
 network keeps the summing nodes apart, so after the release the output
-difference overshoots to 1.10 to 1.19 V and each output leaves the linear
-range of the CMFB sensor pairs, which then hold the common mode off until
-the overshoot has decayed. The three attempts and the bound are in wakefd
+difference overshoots to 1.09 to 1.19 V (scratch, extracted `ota`) and
+each output leaves the linear range of the CMFB sensor pairs, which then
+hold the common mode off until the overshoot has decayed. The three attempts and the bound are in wakefd
 design failures, section 15.
 
 The mismatch row misses because the reference devices that must match the
