@@ -843,7 +843,7 @@ The attempts below each change one cause. Each was made on a copy of the
 project (``make gds`` redraws ``ota`` from the changed netlist; DRC and LVS
 were not run on the copies), and ran ``settle`` and ``settle_full`` with
 ``signoff sim`` at the four corners and at ss_hot and 3.6 V, extracted
-``ota``, with the ideal-line figure of each beside it. Figures are t_gnd /
+``ota``, with the ideal-line figure of each beside it. They were not run at the crossings. Figures are t_gnd /
 t_vdd in ns at tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
