@@ -100,14 +100,14 @@ def main():
     for option in ("band", "probe", "cm_error", "differential", "held"):
         if not getattr(args, option) > 0:
             waveform.fail(f"--{option.replace('_', '-')} must be positive")
+    if args.gain is not None and not args.gain > 0:
+        waveform.fail("--gain must be positive")
     gains = weights(args.weight)
     lines = [] if args.no_lines else LINES
     if args.no_lines and gains:
         waveform.fail("--weight needs the bias lines, which --no-lines leaves out")
 
     # columns by name
-    if args.gain is not None and not args.gain > 0:
-        waveform.fail("--gain must be positive")
     inputs = INPUTS if args.gain is not None else []
     names, data = waveform.read(args.file, 1 + len(SIGNALS) + len(inputs) + len(lines))
     columns = waveform.locate(args.file, names, ["time"] + SIGNALS + inputs

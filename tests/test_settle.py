@@ -342,6 +342,7 @@ def test_missing_file(run, failed, tmp_path):
 
 INPUT = 0.4
 GAIN = 2.0
+DRIVEN_NAMES = NAMES[:11] + ["v(inp)", "v(inn)"]
 
 
 # outp - outn overshoots the gain's target after each release and relaxes to it
@@ -359,7 +360,7 @@ def with_inputs(data, difference=INPUT):
 
 
 def settle_driven(measure, data, *options):
-    return measure("settle", NAMES[:11] + ["v(inp)", "v(inn)"], data, *OPTIONS, *options)
+    return measure("settle", DRIVEN_NAMES, data, *OPTIONS, *options)
 
 
 @pytest.mark.parametrize("tau_gnd, tau_vdd", [(9e-9, 3e-9), (3e-9, 9e-9)])
@@ -407,7 +408,7 @@ def test_driven_latched_fails(measure, failed, rail):
 @pytest.mark.parametrize("name", ["v(inp)", "v(inn)"])
 def test_gain_needs_input_columns(measure, failed, name):
     data = with_inputs(columns(rails(exponential(5e-9), exponential(5e-9)), differential=driven()))
-    names = NAMES[:11] + ["v(inp)", "v(inn)"]
+    names = list(DRIVEN_NAMES)
     names[names.index(name)] = "v(xdut.spare)"
     failed(measure("settle", names, data, *OPTIONS, "--gain", GAIN), f"no column '{name}'")
 
